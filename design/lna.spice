@@ -1,0 +1,12 @@
+* tayra-front 2.4 GHz cascode LNA, top level
+.subckt lna rfin rfout en wake iref vdd vss
+
+* coils, outside the drawn core
+xlg rfin g_in coil l=5.6n
+xls s1 vss coil l=0.8n
+xld vdd d2 coil l=6n
+
+xcore g_in s1 d2 vbn en wake iref vdd vss lna_core
+xload d2 vdd vss lna_load
+xbuffer d2 rfout vbn vdd vss lna_buffer
+.ends lna
