@@ -2,11 +2,11 @@
 .subckt lna rfin rfout en wake iref vdd vss
 
 * coils, outside the drawn core
-xlg rfin g_in coil l=5.6n
-xls s1 vss coil l=0.8n
+xlg rfin g_in coil l=5.85n
+xls s1 vss coil l=1.65n
 xld vdd d2 coil l=6n
 
-xcore g_in s1 d2 vbn en wake iref vdd vss lna_core
+xcore g_in s1 d2 en wake iref vdd vss lna_core
 xload d2 vdd vss lna_load
-xbuffer d2 rfout vbn vdd vss lna_buffer
+xbuffer d2 rfout iref vdd vss lna_buffer
 .ends lna

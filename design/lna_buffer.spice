@@ -1,6 +1,30 @@
-* placeholder buffer
+* Source-follower buffer to the mixer gate
 .subckt lna_buffer d2 rfout vbn vdd vss
-xm3 vdd d2 src vss sg13_lv_nmos w=40u l=0.13u ng=8
-xm4 src iref vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-xcc src rfout cap_cmim w=30u l=30u
+
+* follower
+* Wide for a low Vgs, so M4 keeps its headroom at 1.08 V and -40 C.
+xm3 vdd d2 src vss sg13_lv_nmos w=200u l=0.13u ng=40
+
+* current sink
+* 44 fingers of the 4 um MB unit, about 1.2 mA from the 50 uA reference.
+xm4 src gate4 vss vss sg13_lv_nmos w=176u l=0.13u ng=44
+
+* sink gate filter
+* Cgd of M4 couples the output onto its gate, which loads the follower and
+* would reach VB. xcf holds gate4 at AC ground and xrf keeps it off VB. Every
+* coulomb on xcf comes from iref at wake, so xcf is no larger than the loss
+* needs, and xrf is short so that gate4 follows VB within a few ns.
+xrf vbn gate4 vss rhigh w=1u l=1.7u b=0
+xcf gate4 vss cap_cmim w=32u l=32u
+
+* coupling to the mixer gate
+* The bottom plate sits on the low-impedance side.
+xcc rfout src cap_cmim w=44u l=44u
+
+* wire loads
+xwd2 d2 vss cparasitic c=10f
+xwsrc src vss cparasitic c=10f
+xwout rfout vss cparasitic c=20f
+xwvbn vbn vss cparasitic c=10f
+xwg4 gate4 vss cparasitic c=5f
 .ends lna_buffer

@@ -1,0 +1,41 @@
+* Wake from power-down: 2.44 GHz tone gain against time after enable
+.include ../design/coil.spice
+.include ../design/lna.spice
+
+* pulse width, late iref and enable time; an `at` entry may override them
+.param wake_pulse=50n iref_late=0 t_enable=20n
+.param tone=2.44g
+
+* supplies and bias; the mixer has its own supply so it stays out of p_mw
+vdd vdd 0 {vdd}
+vddm vddm 0 {vdd}
+iref vdd iref pwl(0 {50u*(1-iref_late)} {t_enable} {50u*(1-iref_late)} {t_enable+1n} 50u)
+imix vddm ibias 100u
+
+* host sequencer through kit buffers
+ven_host en_host 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
+vwake_host wake_host 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd} {t_enable+wake_pulse} {vdd} {t_enable+wake_pulse+100p} 0)
+xen en en_host vdd 0 sg13g2_buf_1
+xwake wake wake_host vdd 0 sg13g2_buf_1
+
+* 1 mV tone through 50 ohm
+vsrc src 0 sin(0 1m {tone})
+rs src rfin 50
+
+xdut rfin rfout en wake iref vdd 0 lna
+xmix rfout outp outn vddm ibias 0 mixer_pair
+
+* trap, not gear: gear's damping took 0.6 dB off the 2.44 GHz tone at tt
+.options method=trap reltol=1e-4
+* the replica leg's PMOS output, by device probe while the core is a schematic
+.save v(rfin) v(rfout) v(en) v(wake) i(vdd) @n.xdut.xcore.xmpo.nsg13_lv_pmos[ids]
+.tran 20p {t_enable+1u}
+
+.control
+run
+let i_wake_leg = @n.xdut.xcore.xmpo.nsg13_lv_pmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(rfin) v(rfout) v(en) v(wake) i(vdd) i_wake_leg
+.endc
+.end

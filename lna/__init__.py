@@ -1,0 +1,1 @@
+"""Measurement and model code of the 2.4 GHz LNA."""

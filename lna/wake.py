@@ -1,0 +1,133 @@
+"""Gain against time after enable, from the wake bench's transient."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TONE_HZ = 2.44e9
+WINDOW_PERIODS = 8
+SETTLE_BAND_DB = 1.0
+FINAL_NS = 100.0
+AFTER_ENABLE_NS = 900.0
+COLUMNS = ("v(rfin)", "v(rfout)", "v(en)", "v(wake)", "i(vdd)", "i_wake_leg")
+
+
+class WakeDataError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WakeDataError(f"{path}: no such file; the transient wrote no data")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise WakeDataError(f"{path}: empty file")
+    names = lines[0].split()
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise WakeDataError(f"{path}: header lacks {', '.join(missing)} (found: {' '.join(names)})")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise WakeDataError(f"{path}:{number}: unreadable line {line[:60]!r}") from None
+        if len(values) != len(names):
+            raise WakeDataError(f"{path}:{number}: {len(values)} values where the header names {len(names)}; the file is cut short")
+        rows.append(values)
+    if len(rows) < 2:
+        raise WakeDataError(f"{path}: fewer than two data lines")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise WakeDataError(f"{path}: time does not increase")
+    return table[:, 0], {name: table[:, names.index(name)] for name in columns}
+
+
+def crossing(time, signal, level, rising, after=-np.inf):
+    """First time after `after` at which the signal passes the level in the given sense."""
+    above = signal > level
+    edges = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))
+    if edges.size == 0:
+        return None
+    index = edges[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def tone_amplitude(time, signal, start, stop, frequency=TONE_HZ):
+    """Amplitude of the tone in [start, stop), after removing the slow baseline."""
+    inside = (time >= start) & (time < stop)
+    t, v = time[inside], signal[inside]
+    if t.size < 8:
+        raise WakeDataError(f"too few points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    v = v - np.polyval(np.polyfit(t - t[0], v, 1), t - t[0])
+    phasor = np.exp(-2j * np.pi * frequency * t)
+    return 2 * abs(np.mean(v * phasor))
+
+
+def gain_track(time, vin, vout, frequency=TONE_HZ):
+    """(window start times, gain in dB) over consecutive windows of whole periods."""
+    step = 1 / (32 * frequency)
+    grid = np.arange(time[0], time[-1], step)
+    vin, vout = np.interp(grid, time, vin), np.interp(grid, time, vout)
+    span = WINDOW_PERIODS / frequency
+    starts = np.arange(grid[0], grid[-1] - span, span)
+    gains = []
+    for start in starts:
+        inside = tone_amplitude(grid, vin, start, start + span, frequency)
+        outside = tone_amplitude(grid, vout, start, start + span, frequency)
+        gains.append(20 * np.log10(max(outside, 1e-30) / max(inside, 1e-30)))
+    return starts, np.array(gains), span
+
+
+def measure(time, data, vdd):
+    enable = crossing(time, data["v(en)"], vdd / 2, rising=True)
+    if enable is None:
+        raise WakeDataError("en never rises through vdd/2")
+    if time[-1] - enable < AFTER_ENABLE_NS * 1e-9:
+        raise WakeDataError(f"the record ends {(time[-1] - enable) * 1e9:.0f} ns after enable, short of {AFTER_ENABLE_NS:.0f} ns")
+    wake_end = crossing(time, data["v(wake)"], vdd / 2, rising=False, after=enable)
+    if wake_end is None:
+        raise WakeDataError("wake never falls after enable")
+
+    starts, gains, span = gain_track(time, data["v(rfin)"], data["v(rfout)"])
+    final = np.median(gains[starts >= time[-1] - FINAL_NS * 1e-9 - span])
+    outside = np.flatnonzero(np.abs(gains - final) > SETTLE_BAND_DB)
+    settled_at = starts[outside[-1]] + span if outside.size else starts[0]
+
+    current = -data["i(vdd)"]
+    late = time >= time[-1] - FINAL_NS * 1e-9
+    before_end = (time >= wake_end - 10e-9) & (time < wake_end - 2e-9)
+    if not before_end.any():
+        raise WakeDataError("the wake pulse is too short to read the replica leg's current")
+    leg = data["i_wake_leg"]
+    return {
+        "t_settle_ns": (settled_at - enable) * 1e9,
+        "gain_db": final,
+        "p_mw": vdd * np.mean(current[late]) * 1e3,
+        "i_wake_leg_ua": np.mean(np.abs(leg[before_end])) * 1e6,
+        "wake_pulse_ns": (wake_end - enable) * 1e9,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        time, data = read_table(folder / "wake.dat", COLUMNS)
+        figures = measure(time, data, vdd)
+    except KeyError:
+        sys.exit("lna.wake: SIGNOFF_VDD is not set")
+    except WakeDataError as error:
+        sys.exit(f"lna.wake: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

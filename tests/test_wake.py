@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from lna import wake
+
+VDD = 1.2
+ENABLE = 20e-9
+PULSE = 50e-9
+TAU = 50e-9
+GAIN = 10.0
+
+
+def record(path, enable_rises=True, stop=1.05e-6, settle=TAU):
+    time = np.arange(0, stop, 10e-12)
+    on = time >= ENABLE
+    en = np.where(on == enable_rises, VDD, 0.0)
+    wake_pin = np.where(on & (time < ENABLE + PULSE), VDD, 0.0)
+    envelope = np.where(on, GAIN * (1 - np.exp(-(time - ENABLE) / settle)), 0.001)
+    vin = 1e-3 * np.sin(2 * np.pi * wake.TONE_HZ * time)
+    vout = 0.4 + 1e-3 * envelope * np.sin(2 * np.pi * wake.TONE_HZ * time + 0.3)
+    current = np.where(on, -3e-3, -1e-8)
+    leg = np.where(wake_pin > 0, 8e-4, 0.0)
+    columns = np.column_stack([time, vin, vout, en, wake_pin, current, leg])
+    header = "time " + " ".join(wake.COLUMNS)
+    np.savetxt(path, columns, header=header, comments="")
+    return path
+
+
+def test_known_settling(tmp_path):
+    time, data = wake.read_table(record(tmp_path / "wake.dat"), wake.COLUMNS)
+    figures = wake.measure(time, data, VDD)
+    expected = TAU * np.log(1 / (1 - 10 ** (-1 / 20))) * 1e9
+    assert abs(figures["t_settle_ns"] - expected) < 5
+    assert abs(figures["gain_db"] - 20) < 0.05
+    assert abs(figures["p_mw"] - 3.6) < 0.01
+    assert abs(figures["i_wake_leg_ua"] - 800) < 1
+    assert abs(figures["wake_pulse_ns"] - 50) < 0.1
+
+
+def test_slower_settling_reads_longer(tmp_path):
+    time, data = wake.read_table(record(tmp_path / "wake.dat", settle=2 * TAU), wake.COLUMNS)
+    expected = 2 * TAU * np.log(1 / (1 - 10 ** (-1 / 20))) * 1e9
+    assert abs(wake.measure(time, data, VDD)["t_settle_ns"] - expected) < 5
+
+
+def test_falling_enable_is_refused(tmp_path):
+    time, data = wake.read_table(record(tmp_path / "wake.dat", enable_rises=False), wake.COLUMNS)
+    with pytest.raises(wake.WakeDataError, match="en never rises"):
+        wake.measure(time, data, VDD)
+
+
+def test_short_record_is_refused(tmp_path):
+    time, data = wake.read_table(record(tmp_path / "wake.dat", stop=0.5e-6), wake.COLUMNS)
+    with pytest.raises(wake.WakeDataError, match="short of"):
+        wake.measure(time, data, VDD)
+
+
+def test_missing_empty_and_truncated_files_fail(tmp_path):
+    with pytest.raises(wake.WakeDataError, match="no such file"):
+        wake.read_table(tmp_path / "absent.dat", wake.COLUMNS)
+    (tmp_path / "empty.dat").write_text("")
+    with pytest.raises(wake.WakeDataError, match="empty"):
+        wake.read_table(tmp_path / "empty.dat", wake.COLUMNS)
+    whole = record(tmp_path / "wake.dat").read_text()
+    cut = whole[: len(whole) // 2].rsplit(" ", 1)[0]
+    (tmp_path / "cut.dat").write_text(cut)
+    with pytest.raises(wake.WakeDataError, match="cut short"):
+        wake.read_table(tmp_path / "cut.dat", wake.COLUMNS)
