@@ -11,7 +11,9 @@ all: signoff
 
 venv: $(VENV)/.installed
 
+# A fresh Debian machine may lack ensurepip, which venv needs.
 $(VENV)/.installed:
+	$(PYTHON) -c 'import ensurepip' 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-venv; }
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet $(PACKAGES)
 	touch $@

@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while the first-cut transistors were brought up, with its cause and the fix. Figures are schematic simulations unless the entry says otherwise.
+
+## Input stage and bias
+
+**Cp from the sweep of M1 alone was too large.** The sweep (benches/pcsnim_sweep.sp) asked for about 0.4 pF at 80 fingers. In the whole LNA that gave an NF of 3.1 dB and only 19 dB of gain to d2. The sweep drives an ideal drain, so it misses about 0.3 pF that the whole circuit already hangs on g1 (Miller capacitance through the cascode and the idle wake leg). Cp was cut to 0.12 pF.
+
+**Cp's benefit is not shown yet (open).** Scratch decks of the whole LNA at tt (schematic, not kept in the repository) gave 2.38 dB of NF for 96 fingers without Cp inside the 7.5 nH coil budget, against 2.48 dB for the chosen 80 fingers with Cp. The idle wake leg and the cascode's Miller capacitance already act as part of Cp at g1, so the explicit Cp buys less than the sweep of M1 alone predicts. The model's width and Cp sweep (row cp_benefit) is to settle the choice, and until then Cp stays in the circuit.
+
+**M1 ran 5% below 2.0 mA.** The 3.3 ohm series resistance of Ls degenerates M1 at DC, which the mirror does not see. N was raised from 38 to 40.
+
+**M1's current spreads over the corners (open).** M1 carries 1.60 mA at ss_cold and 2.48 mA at ff_hot against 2.0 mA +-10%. With vc at vdd, M1's Vds is vdd less M2's Vgs, while MB's Vds is its own Vgs, and the difference runs from -0.13 V at ss_cold to +0.39 V at ff_hot. A longer L (up to 0.35 um) did not help, and a replica stack that biases vc reached +-14% only, because vc cannot rise above vdd at the slow corners. The item stays open as core-bias in signoff/pending.
+
+**The wake replica started late at ss_cold.** While g1 is still low, Rb drains about 45 of the 50 uA out of VB, so the copy in MBc stays near zero for 15 to 20 ns. A 1.5 pF kick capacitor from wake_b to the PMOS mirror gate now pulls that gate down at the wake edge. The error on g1 10 ns after enable went from -170 mV to -74 mV.
+
+**The replica current depends on Vds.** MBc's drain sits at vdd less the PMOS Vsg, not at VB, so the copy runs from 0.52 to 1.04 mA against 0.8 mA over the corners. The PMOS mirror got L 0.3 um. The residual at the end of the pulse is still +30 mV at ff_hot and +17 mV at ff_cold, but Rb (Cdc + Ct) is about 30 ns there, so it is gone long before 250 ns.
+
+**A kick on g1 at the end of the pulse.** MR's switch opens before the PMOS mirror turns off, which puts a +35 mV spike on g1 at ss_cold and leaves +7 mV 10 ns after a 100 ns pulse. A larger wake_b inverter and pg pull-up helped little. Rb removes the rest, and the 100 ns wake row at ss_cold settles within 105 ns over 20 mismatch samples.
+
+**The idle wake leg added noise.** A 1 um pg pull-up left the PMOS mirror gate soft, and its noise reached g1 through MPo's Cgd (0.006 of F-1). The pull-up was widened. The whole leg now adds about 0.009 of F-1.
+
+## Load, buffer and mixer pair
+
+**3.5 dB of buffer loss with M4's gate on VB.** M4's Cgd coupled the follower output onto VB, whose impedance is high, and the sink then degenerated the follower. An rhigh and cap_cmim filter (Rf, Cf) now holds M4's gate at AC ground.
+
+**Cf slowed the wake.** With Rf at 7.5 kohm, M4's gate took about 25 ns to settle at ss_cold and pulled VB down at wake, because Iref charges Cf. Rf was cut to 2.7 kohm, so the gate settles within the wake pulse.
+
+**The mixer tail sat in triode at ss_cold 1.08 V.** A fixed divider set the pair's gates too low to leave M7 its Vdsat. The gates are now biased from a diode copy of M5 on an rhigh divider, so the level follows the pair's threshold.
+
+**Cc recovered slowly after enable.** In power-down the follower output sits near vdd less Vth and drops by about 0.46 V at enable, and the mixer's bias recharged Cc with a 50 ns time constant at ss_cold. The divider's impedance was halved and the gate resistors cut to about 3 kohm.
+
+**The tank detuned as M2 grew.** Widening M2 from 160 to 224 um pulled the peak down to 2.29 to 2.35 GHz. Cd was re-centred each time. Cd must be re-centred whenever M2, M3 or the d2 wiring changes.
+
+**Building M4 from MB's 4 um unit raised the buffer loss to 2.7 dB.** The wider M4 loads the follower output. M3 was widened to 200 um and Cc raised to 2.9 pF, which brought the loss back to 2.41 dB at tt.
+
+## Benches
+
+**wrs2p wrote no Touchstone file.** It needs a vector Rbase, which the sp analysis does not create. The sparam bench sets it to 50 ohm before writing.
+
+**Gear integration ate the tone.** The wake bench read 19.68 dB at tt with method=gear, against 20.28 dB with trap on the same deck and 20.35 dB from the AC analysis of the noise bench. Gear's numerical damping at 20 points a period took 0.6 dB. The wake bench now integrates with trap.
+
+**The replica leg's current read low at ss_cold.** The first wake bench took it as the supply current late in the pulse less the final supply current, which gave 190 uA at ss_cold because M1 was still short of its final current. The bench now probes the PMOS mirror output directly and reads 559 uA there.
