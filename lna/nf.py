@@ -2,11 +2,12 @@
 
 import fnmatch
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from lna.post import PostError, report
 
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
@@ -32,7 +33,7 @@ GROUPS = (
 OTHER_GROUP = "f1_other"
 
 
-class NoiseDataError(Exception):
+class NoiseDataError(PostError):
     pass
 
 
@@ -195,18 +196,13 @@ def measure(ac, noise):
     return figures
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(read_raw(folder / AC_FILE), read_raw(folder / NOISE_FILE))
-    except NoiseDataError as error:
-        sys.exit(f"lna.nf: {error}")
+def figures_of_run(folder):
+    figures = measure(read_raw(folder / AC_FILE), read_raw(folder / NOISE_FILE))
     for name, _ in GROUPS:
         if name not in figures:
             print(f"lna.nf: no device falls in {name}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
-    main()
+    report("lna.nf", figures_of_run)

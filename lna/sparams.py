@@ -1,12 +1,12 @@
 """Input match and stability of the LNA from the sparam bench's Touchstone file."""
 
-import os
-import sys
 import warnings
 from pathlib import Path
 
 import numpy as np
 import skrf
+
+from lna.post import PostError, report
 
 TOUCHSTONE_FILE = "lna.s2p"
 DESIGN_HZ = 2.44e9
@@ -17,7 +17,7 @@ REFERENCE_OHMS = 50.0
 MIN_DIRECTIVITY_DB = 10.0
 
 
-class SparamDataError(Exception):
+class SparamDataError(PostError):
     pass
 
 
@@ -99,17 +99,12 @@ def measure(network):
     }
 
 
-def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / TOUCHSTONE_FILE
-    try:
-        network = read_touchstone(path)
-        check_port_order(network, path)
-        figures = measure(network)
-    except SparamDataError as error:
-        sys.exit(f"lna.sparams: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+def figures_of_run(folder):
+    path = folder / TOUCHSTONE_FILE
+    network = read_touchstone(path)
+    check_port_order(network, path)
+    return measure(network)
 
 
 if __name__ == "__main__":
-    main()
+    report("lna.sparams", figures_of_run)

@@ -1,10 +1,11 @@
 """Gain against time after enable, from the wake bench's transient."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
+
+from lna.post import PostError, report
 
 TONE_HZ = 2.44e9
 WINDOW_PERIODS = 8
@@ -14,7 +15,7 @@ AFTER_ENABLE_NS = 900.0
 COLUMNS = ("v(rfin)", "v(rfout)", "v(en)", "v(wake)", "i(vdd)", "i_wake_leg")
 
 
-class WakeDataError(Exception):
+class WakeDataError(PostError):
     pass
 
 
@@ -115,19 +116,12 @@ def measure(time, data, vdd):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        time, data = read_table(folder / "wake.dat", COLUMNS)
-        figures = measure(time, data, vdd)
-    except KeyError:
-        sys.exit("lna.wake: SIGNOFF_VDD is not set")
-    except WakeDataError as error:
-        sys.exit(f"lna.wake: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+def figures_of_run(folder):
+    if "SIGNOFF_VDD" not in os.environ:
+        raise WakeDataError("SIGNOFF_VDD is not set")
+    time, data = read_table(folder / "wake.dat", COLUMNS)
+    return measure(time, data, float(os.environ["SIGNOFF_VDD"]))
 
 
 if __name__ == "__main__":
-    main()
+    report("lna.wake", figures_of_run)

@@ -1,38 +1,9 @@
-import os
 import shutil
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
+from spice_runs import CASES, run_ngspice, run_post
 
 from lna import nf
-
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-TIMEOUT_SECONDS = 60
-
-
-def run_ngspice(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH; the pad tests cannot run")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
-
-
-def run_post(folder):
-    """lna.nf exactly as the noise bench runs it."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "lna.nf"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +18,7 @@ def copy_run(source, target):
 
 
 def assert_refused(folder, message):
-    result, figures = run_post(folder)
+    result, figures = run_post("lna.nf", folder)
     assert result.returncode != 0
     assert message in result.stderr
     assert figures == {}
@@ -57,7 +28,7 @@ def assert_refused(folder, message):
 
 @pytest.mark.parametrize("loss", [6, 3])
 def test_pad_reads_its_loss(pads, loss):
-    result, figures = run_post(pads[loss])
+    result, figures = run_post("lna.nf", pads[loss])
     assert result.returncode == 0, result.stderr
     assert abs(figures["nf_db"] - loss) < 0.05
     assert abs(figures["gain_db"] + loss) < 0.05

@@ -1,18 +1,9 @@
-import os
-import shutil
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 import skrf
+from spice_runs import CASES, run_ngspice, run_post
 
 from lna import sparams
-
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-TIMEOUT_SECONDS = 60
 
 # tests/cases/amplifier.sp
 SERIES_HENRY = 1e-9
@@ -20,28 +11,6 @@ INPUT_OHMS = 50.0
 TRANSCONDUCTANCE = 0.4
 OUTPUT_OHMS = 50.0
 FEEDBACK_OHMS = 10e3
-
-
-def run_ngspice(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH; the amplifier test cannot run")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
-
-
-def run_post(folder):
-    """lna.sparams exactly as the sparam bench runs it."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "lna.sparams"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
 
 
 def amplifier_z(frequency):
@@ -65,7 +34,7 @@ def sweep():
 
 
 def assert_refused(folder, message):
-    result, figures = run_post(folder)
+    result, figures = run_post("lna.sparams", folder)
     assert result.returncode != 0
     assert message in result.stderr
     assert figures == {}
@@ -73,7 +42,7 @@ def assert_refused(folder, message):
 
 @pytest.fixture(scope="module")
 def amplifier(tmp_path_factory):
-    return run_ngspice("amplifier.sp", tmp_path_factory.mktemp("amplifier"))
+    return run_ngspice(CASES / "amplifier.sp", tmp_path_factory.mktemp("amplifier"))
 
 
 # known answers
@@ -85,7 +54,7 @@ def test_amplifier_matches_its_equations(amplifier):
                                (z - 50 * np.eye(2)).transpose(0, 2, 1)).transpose(0, 2, 1)
     assert np.allclose(network.s, expected, rtol=1e-5, atol=1e-6)
 
-    result, figures = run_post(amplifier)
+    result, figures = run_post("lna.sparams", amplifier)
     assert result.returncode == 0, result.stderr
     band = (network.f >= 2.40e9 - 1) & (network.f <= 2.48e9 + 1)
     assert abs(figures["s11_max_db"] - np.max(20 * np.log10(np.abs(expected[band, 0, 0])))) < 0.01
@@ -126,7 +95,7 @@ def test_worst_s11_in_band_either_way(tmp_path, rising):
     s[:, 0, 0] = 10 ** (np.clip(s11_db, -60, -1) / 20)
     s[:, 1, 0], s[:, 0, 1] = 3.0, 0.01
     write_network(tmp_path / sparams.TOUCHSTONE_FILE, frequency, s)
-    result, figures = run_post(tmp_path)
+    result, figures = run_post("lna.sparams", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["s11_max_db"] == pytest.approx(-20.0, abs=1e-3)
 
