@@ -33,9 +33,8 @@ xmix rfout outp outn vddm ibias 0 mixer_pair
 
 .control
 run
-let i_wake_leg = @n.xdut.xcore.xmpo.nsg13_lv_pmos[ids]
-set wr_singlescale
-set wr_vecnames
-wrdata wake.dat v(rfin) v(rfout) v(en) v(wake) i(vdd) i_wake_leg
+let wake_leg = @n.xdut.xcore.xmpo.nsg13_lv_pmos[ids]
+set filetype=ascii
+write wake.raw v(rfin) v(rfout) v(en) v(wake) i(vdd) wake_leg
 .endc
 .end

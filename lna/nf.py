@@ -3,11 +3,10 @@
 import fnmatch
 import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from lna.post import PostError, report
+from lna.post import PostError, read_raw, report
 
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
@@ -35,85 +34,6 @@ OTHER_GROUP = "f1_other"
 
 class NoiseDataError(PostError):
     pass
-
-
-class RawFile:
-    """One plot of an ngspice ASCII raw file."""
-
-    def __init__(self, path, plotname, names, types, values):
-        self.path = path
-        self.plotname = plotname
-        self.names = names
-        self.types = types
-        self.values = values
-
-    def vector(self, name):
-        if name not in self.names:
-            raise NoiseDataError(f"{self.path}: no vector {name}")
-        return self.values[:, self.names.index(name)]
-
-
-def read_raw(path):
-    """Read an ngspice ASCII raw file, refusing anything short of complete."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseDataError(f"{path}: no such file; the simulation wrote no data")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise NoiseDataError(f"{path}: empty file")
-
-    header, marker, body = text.partition("\nValues:\n")
-    if not marker:
-        raise NoiseDataError(f"{path}: no 'Values:' section; not an ASCII raw file or cut short")
-    fields = {}
-    lines = header.splitlines()
-    for number, line in enumerate(lines):
-        if line.startswith("Variables:"):
-            variable_lines = lines[number + 1:]
-            break
-        key, colon, value = line.partition(":")
-        if colon:
-            fields[key.strip()] = value.strip()
-    else:
-        raise NoiseDataError(f"{path}: no 'Variables:' list")
-    try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-        flags = fields["Flags"].split()
-        plotname = fields["Plotname"]
-    except (KeyError, ValueError):
-        raise NoiseDataError(f"{path}: header lacks a readable variable count, point count, flags or plot name") from None
-    if count < 2 or points < 1:
-        raise NoiseDataError(f"{path}: {count} variables and {points} points; nothing to measure")
-
-    names, types = [], []
-    for line in variable_lines:
-        columns = line.strip("\n").split("\t")
-        if len(columns) < 4 or columns[1] != str(len(names)):
-            raise NoiseDataError(f"{path}: unreadable variable line {line[:60]!r}")
-        names.append(columns[2])
-        types.append(columns[3])
-    if len(names) != count:
-        raise NoiseDataError(f"{path}: {len(names)} variables listed where the header says {count}")
-
-    complex_data = "complex" in flags
-    words = body.split()
-    if len(words) != points * (count + 1):
-        raise NoiseDataError(f"{path}: {len(words)} words of data where {points} points of {count} variables "
-                             f"need {points * (count + 1)}; the file is cut short or garbled")
-    rows = np.array(words, dtype=object).reshape(points, count + 1)
-    if any(index != str(point) for point, index in enumerate(rows[:, 0])):
-        raise NoiseDataError(f"{path}: point numbers out of order; the file is garbled")
-    try:
-        if complex_data:
-            values = np.array([[complex(*map(float, word.split(","))) for word in row] for row in rows[:, 1:]])
-        else:
-            values = rows[:, 1:].astype(float)
-    except (TypeError, ValueError):
-        raise NoiseDataError(f"{path}: unreadable number in the data; the file is garbled") from None
-    if not np.all(np.isfinite(values)):
-        raise NoiseDataError(f"{path}: the data hold nan or inf")
-    return RawFile(path, plotname, names, types, values)
 
 
 def design_point(raw, frequency=DESIGN_HZ):

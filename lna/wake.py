@@ -1,52 +1,31 @@
 """Gain against time after enable, from the wake bench's transient."""
 
 import os
-from pathlib import Path
 
 import numpy as np
 
-from lna.post import PostError, report
+from lna.post import PostError, read_raw, report
 
 TONE_HZ = 2.44e9
 WINDOW_PERIODS = 8
 SETTLE_BAND_DB = 1.0
 FINAL_NS = 100.0
 AFTER_ENABLE_NS = 900.0
-COLUMNS = ("v(rfin)", "v(rfout)", "v(en)", "v(wake)", "i(vdd)", "i_wake_leg")
+RAW_FILE = "wake.raw"
+COLUMNS = ("v(rfin)", "v(rfout)", "v(en)", "v(wake)", "i(vdd)", "i(wake_leg)")
 
 
 class WakeDataError(PostError):
     pass
 
 
-def read_table(path, columns):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise WakeDataError(f"{path}: no such file; the transient wrote no data")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise WakeDataError(f"{path}: empty file")
-    names = lines[0].split()
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise WakeDataError(f"{path}: header lacks {', '.join(missing)} (found: {' '.join(names)})")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise WakeDataError(f"{path}:{number}: unreadable line {line[:60]!r}") from None
-        if len(values) != len(names):
-            raise WakeDataError(f"{path}:{number}: {len(values)} values where the header names {len(names)}; the file is cut short")
-        rows.append(values)
-    if len(rows) < 2:
-        raise WakeDataError(f"{path}: fewer than two data lines")
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
+def read_record(path):
+    """Time and the bench's vectors from the wake bench's raw file."""
+    raw = read_raw(path)
+    time = raw.vector("time")
+    if np.any(np.diff(time) <= 0):
         raise WakeDataError(f"{path}: time does not increase")
-    return table[:, 0], {name: table[:, names.index(name)] for name in columns}
+    return time, {name: raw.vector(name) for name in COLUMNS}
 
 
 def crossing(time, signal, level, rising, after=-np.inf):
@@ -106,7 +85,7 @@ def measure(time, data, vdd):
     before_end = (time >= wake_end - 10e-9) & (time < wake_end - 2e-9)
     if not before_end.any():
         raise WakeDataError("the wake pulse is too short to read the replica leg's current")
-    leg = data["i_wake_leg"]
+    leg = data["i(wake_leg)"]
     return {
         "t_settle_ns": (settled_at - enable) * 1e9,
         "gain_db": final,
@@ -119,7 +98,7 @@ def measure(time, data, vdd):
 def figures_of_run(folder):
     if "SIGNOFF_VDD" not in os.environ:
         raise WakeDataError("SIGNOFF_VDD is not set")
-    time, data = read_table(folder / "wake.dat", COLUMNS)
+    time, data = read_record(folder / RAW_FILE)
     return measure(time, data, float(os.environ["SIGNOFF_VDD"]))
 
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from lna import wake
+from lna.post import PostError
 
 VDD = 1.2
 ENABLE = 20e-9
@@ -20,14 +21,24 @@ def record(path, enable_rises=True, stop=1.05e-6, settle=TAU):
     vout = 0.4 + 1e-3 * envelope * np.sin(2 * np.pi * wake.TONE_HZ * time + 0.3)
     current = np.where(on, -3e-3, -1e-8)
     leg = np.where(wake_pin > 0, 8e-4, 0.0)
-    columns = np.column_stack([time, vin, vout, en, wake_pin, current, leg])
-    header = "time " + " ".join(wake.COLUMNS)
-    np.savetxt(path, columns, header=header, comments="")
+    write_raw(path, ("time", *wake.COLUMNS), np.column_stack([time, vin, vout, en, wake_pin, current, leg]))
     return path
 
 
+def write_raw(path, names, columns):
+    """An ngspice ASCII raw file of one transient plot."""
+    lines = ["Title: wake record", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(columns)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(columns):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_known_settling(tmp_path):
-    time, data = wake.read_table(record(tmp_path / "wake.dat"), wake.COLUMNS)
+    time, data = wake.read_record(record(tmp_path / "wake.raw"))
     figures = wake.measure(time, data, VDD)
     expected = TAU * np.log(1 / (1 - 10 ** (-1 / 20))) * 1e9
     assert abs(figures["t_settle_ns"] - expected) < 5
@@ -38,31 +49,31 @@ def test_known_settling(tmp_path):
 
 
 def test_slower_settling_reads_longer(tmp_path):
-    time, data = wake.read_table(record(tmp_path / "wake.dat", settle=2 * TAU), wake.COLUMNS)
+    time, data = wake.read_record(record(tmp_path / "wake.raw", settle=2 * TAU))
     expected = 2 * TAU * np.log(1 / (1 - 10 ** (-1 / 20))) * 1e9
     assert abs(wake.measure(time, data, VDD)["t_settle_ns"] - expected) < 5
 
 
 def test_falling_enable_is_refused(tmp_path):
-    time, data = wake.read_table(record(tmp_path / "wake.dat", enable_rises=False), wake.COLUMNS)
+    time, data = wake.read_record(record(tmp_path / "wake.raw", enable_rises=False))
     with pytest.raises(wake.WakeDataError, match="en never rises"):
         wake.measure(time, data, VDD)
 
 
 def test_short_record_is_refused(tmp_path):
-    time, data = wake.read_table(record(tmp_path / "wake.dat", stop=0.5e-6), wake.COLUMNS)
+    time, data = wake.read_record(record(tmp_path / "wake.raw", stop=0.5e-6))
     with pytest.raises(wake.WakeDataError, match="short of"):
         wake.measure(time, data, VDD)
 
 
 def test_missing_empty_and_truncated_files_fail(tmp_path):
-    with pytest.raises(wake.WakeDataError, match="no such file"):
-        wake.read_table(tmp_path / "absent.dat", wake.COLUMNS)
-    (tmp_path / "empty.dat").write_text("")
-    with pytest.raises(wake.WakeDataError, match="empty"):
-        wake.read_table(tmp_path / "empty.dat", wake.COLUMNS)
-    whole = record(tmp_path / "wake.dat").read_text()
+    with pytest.raises(PostError, match="no such file"):
+        wake.read_record(tmp_path / "absent.raw")
+    (tmp_path / "empty.raw").write_text("")
+    with pytest.raises(PostError, match="empty"):
+        wake.read_record(tmp_path / "empty.raw")
+    whole = record(tmp_path / "wake.raw").read_text()
     cut = whole[: len(whole) // 2].rsplit(" ", 1)[0]
-    (tmp_path / "cut.dat").write_text(cut)
-    with pytest.raises(wake.WakeDataError, match="cut short"):
-        wake.read_table(tmp_path / "cut.dat", wake.COLUMNS)
+    (tmp_path / "cut.raw").write_text(cut)
+    with pytest.raises(PostError, match="cut short"):
+        wake.read_record(tmp_path / "cut.raw")
