@@ -41,3 +41,5 @@ Each entry is a failure met while the first-cut transistors were brought up, wit
 **Gear integration ate the tone.** The wake bench read 19.68 dB at tt with method=gear, against 20.28 dB with trap on the same deck and 20.35 dB from the AC analysis of the noise bench. Gear's numerical damping at 20 points a period took 0.6 dB. The wake bench now integrates with trap.
 
 **The replica leg's current read low at ss_cold.** The first wake bench took it as the supply current late in the pulse less the final supply current, which gave 190 uA at ss_cold because M1 was still short of its final current. The bench now probes the PMOS mirror output directly and reads 559 uA there.
+
+**The raw file renamed the replica leg's vector.** A vector made by `let` from a device current keeps the type current, so `write` stores it as i(NAME), and lna.wake first found no vector i_wake_leg. The bench now names it wake_leg and the post reads i(wake_leg).
