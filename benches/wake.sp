@@ -27,14 +27,14 @@ xmix rfout outp outn vddm ibias 0 mixer_pair
 
 * trap, not gear: gear's damping took 0.6 dB off the 2.44 GHz tone at tt
 .options method=trap reltol=1e-4
-* the replica leg's PMOS output, by device probe while the core is a schematic
-.save v(rfin) v(rfout) v(en) v(wake) i(vdd) @n.xdut.xcore.xmpo.nsg13_lv_pmos[ids]
+* vc is a labelled net of the drawn core, so it keeps its name after extraction
+.save v(rfin) v(rfout) v(en) v(wake) i(vdd) v(xdut.xcore.vc)
 .tran 20p {t_enable+1u}
 
 .control
 run
-let wake_leg = @n.xdut.xcore.xmpo.nsg13_lv_pmos[ids]
+let vc = v(xdut.xcore.vc)
 set filetype=ascii
-write wake.raw v(rfin) v(rfout) v(en) v(wake) i(vdd) wake_leg
+write wake.raw v(rfin) v(rfout) v(en) v(wake) i(vdd) vc
 .endc
 .end

@@ -19,7 +19,7 @@ xcf gate4 vss cap_cmim w=32u l=32u
 
 * coupling to the mixer gate
 * The bottom plate sits on the low-impedance side.
-xcc rfout src cap_cmim w=44u l=44u
+xcc rfout src cap_cmim w=26u l=26u
 
 * wire loads
 xwd2 d2 vss cparasitic c=10f

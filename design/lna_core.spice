@@ -14,18 +14,28 @@ xm1 d1 g1 s1 vss sg13_lv_nmos w=320u l=0.13u ng=80
 xm2 d2 vc d1 vss sg13_lv_nmos w=224u l=0.13u ng=56
 
 * bias mirror, iref is VB
-* two M1 fingers, so M1 = 40 x MB carries 2.0 mA at tt
-xmb iref iref vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* MBK is M2 scaled by 1/40 on top of MB, so MB sees M1's Vds at every corner.
+* two M1 fingers, so M1 = 40 x MB carries 2.0 mA
+xmb nb iref vss vss sg13_lv_nmos w=7.6u l=0.13u ng=2
+xmbk iref vc nb vss sg13_lv_nmos w=5.6u l=0.13u ng=2
 * 7.5 kohm, so the wake residual decays with about 80 ns at ss_cold
 xrb iref g1 vss rhigh w=1u l=5u b=0
 * small, so Iref still charges VB within a few ns
 xcvb iref vss cap_cmim w=7u l=7u
 
-* cascode gate
-* sized to charge the 4 pF decap within a few ns of enable
-xpvc vc en_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* cascode gate from a stack one Vgs(M2) above a low-density diode
+* MV2 copies M2's density, MV1 sets M1's Vds
+xmv2 vc vc nv vss sg13_lv_nmos w=5.6u l=0.13u ng=2
+xmv1 nv nv vss vss sg13_lv_nmos w=32u l=0.13u ng=8
+* stack current, 1 x Iref through a PMOS mirror
+xmvn pv iref vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xmvp pv pv vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+xmvc vc pv vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+* 8 x more during wake, so vc is at its level before the replica leg needs it
+xmvw vc pv pw vdd sg13_lv_pmos w=64u l=0.3u ng=16
+xswv pw wake_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xnvc vc en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xcvc vc vss cap_cmim w=52u l=52u
+xcvc vc vss cap_cmim w=37u l=37u
 
 * power-down pulls
 * minimum-size, since they only hold g1 and VB, and the VB pull also sinks Iref
@@ -50,6 +60,8 @@ xmpo g1 pg ps vdd sg13_lv_pmos w=128u l=0.3u ng=32
 * wide, for a small drop at about 1 mA
 xswp ps wake_b vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32
 xpup pg wake vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+* MR has no cascode: a cascode's channel stays on while the leg is idle and costs
+* 0.5 dB of NF through g1
 xmr g1 g1 nr vss sg13_lv_nmos w=128u l=0.13u ng=32
 xswr nr wake vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 
@@ -59,20 +71,4 @@ xswr nr wake vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 * MR clamps g1 if the kick overshoots.
 xck pg wake_b cap_cmim w=32u l=32u
 
-* wire loads
-xwg1 g1 vss cparasitic c=30f
-xwgin g_in vss cparasitic c=50f
-xws1 s1 vss cparasitic c=30f
-xwd1 d1 vss cparasitic c=20f
-xwd2 d2 vss cparasitic c=20f
-xwvc vc vss cparasitic c=10f
-xwvb iref vss cparasitic c=20f
-xwpg pg vss cparasitic c=10f
-xwps ps vss cparasitic c=10f
-xwnc nc vss cparasitic c=5f
-xwnr nr vss cparasitic c=10f
-xwen en vss cparasitic c=5f
-xwenb en_b vss cparasitic c=10f
-xwwk wake vss cparasitic c=10f
-xwwkb wake_b vss cparasitic c=10f
 .ends lna_core

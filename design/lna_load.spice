@@ -3,7 +3,7 @@
 
 * tank capacitor
 * Sized with M2, M3 and the wire loads on d2 to centre the tank on 2.44 GHz with the 6 nH coil.
-xcd d2 vdd cap_cmim w=16.2u l=16.2u
+xcd d2 vdd cap_cmim w=15.9u l=15.9u
 
 * de-Q resistor
 * Together with the coil loss it sets a loaded Q of about 3.2 (Rp about 300 ohm),

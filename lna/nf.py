@@ -2,7 +2,6 @@
 
 import fnmatch
 import math
-import sys
 
 import numpy as np
 
@@ -18,18 +17,27 @@ SUM_AGREEMENT = 0.01
 
 AC_FILE = "noise_ac.raw"
 NOISE_FILE = "noise_spectra.raw"
+CELLS_FILE = "cells.spice"
 AC_VECTORS = ("v(src)", "v(rfin)", "v(rfout)")
 
-# F-1 groups, by instance path. A device belongs to the first group whose
-# pattern matches its path or one of the path's parents.
+# The core is drawn, and its extracted devices are numbered (x0, x1 ...), so the
+# core's groups go by model and terminal nets, which stay the same in the schematic.
+CORE = "xdut.xcore"
+CORE_CELL = "lna_core"
+CORE_GROUPS = (
+    ("f1_rb", "rhigh", {"iref", "g1"}),
+    ("f1_m1", "sg13_lv_nmos", ("d1", "g1", "s1")),
+    ("f1_m2_buffer_mixer", "sg13_lv_nmos", ("d2", "vc", "d1")),
+)
+
+# the other groups by instance path, a device taking the first group that matches it or a parent
 GROUPS = (
     ("f1_coils", ("xdut.xlg", "xdut.xls")),
-    ("f1_rb", ("xdut.xcore.xrb", "xdut.xcore.xrb_*")),
-    ("f1_m1", ("xdut.xcore.xm1", "xdut.xcore.xm1_*")),
     ("f1_tank", ("xdut.xload", "xdut.xld")),
-    ("f1_m2_buffer_mixer", ("xdut.xcore.xm2", "xdut.xcore.xm2_*", "xdut.xbuffer", "xmix")),
+    ("f1_m2_buffer_mixer", ("xdut.xbuffer", "xmix")),
 )
 OTHER_GROUP = "f1_other"
+FIGURES = ("f1_coils", "f1_rb", "f1_m1", "f1_tank", "f1_m2_buffer_mixer")
 
 
 class NoiseDataError(PostError):
@@ -58,7 +66,54 @@ def instance_path(vector):
     return ".".join(parts[1:-1])
 
 
-def group_of(path):
+def subcircuit_devices(path, cell):
+    """{instance name: (model, nets)} of one subcircuit in a SPICE file, names in lower case."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NoiseDataError(f"{path}: cannot read the run's netlist ({error})") from None
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices, inside = {}, False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            devices[words[0]] = (nodes[-1], tuple(nodes[:-1]))
+    if not devices:
+        raise NoiseDataError(f"{path}: no instances in subcircuit {cell}")
+    return devices
+
+
+def core_group(model, nets):
+    """A MOS group is (drain, gate, source) with drain and source either way round, as extraction writes them."""
+    for figure, group_model, group_nets in CORE_GROUPS:
+        if model != group_model:
+            continue
+        if isinstance(group_nets, set) and group_nets <= set(nets):
+            return figure
+        if isinstance(group_nets, tuple) and len(nets) >= 3 and nets[1] == group_nets[1] \
+                and {nets[0], nets[2]} == {group_nets[0], group_nets[2]}:
+            return figure
+    return OTHER_GROUP
+
+
+def group_of(path, core_devices):
+    if path.startswith(CORE + "."):
+        instance = path[len(CORE) + 1:].split(".")[0]
+        if instance not in core_devices:
+            raise NoiseDataError(f"{path}: no instance {instance} in {CORE_CELL}")
+        return core_group(*core_devices[instance])
     parents = path.split(".")
     for figure, patterns in GROUPS:
         for depth in range(len(parents), 0, -1):
@@ -68,7 +123,7 @@ def group_of(path):
     return OTHER_GROUP
 
 
-def measure(ac, noise):
+def measure(ac, noise, core_devices, required=FIGURES):
     if not np.iscomplexobj(ac.values):
         raise NoiseDataError(f"{ac.path}: the ac file holds real data; expected an AC analysis")
     for name in ("inoise_spectrum", "onoise_spectrum"):
@@ -104,24 +159,23 @@ def measure(ac, noise):
         density = noise.vector(name)[noise_index]
         if density < 0:
             raise NoiseDataError(f"{noise.path}: {name} is negative")
-        figure = group_of(instance_path(name))
+        figure = group_of(instance_path(name), core_devices)
         groups[figure] = groups.get(figure, 0.0) + density ** 2
     total = sum(groups.values())
     if abs(total / onoise ** 2 - 1) > SUM_AGREEMENT:
         raise NoiseDataError(f"{noise.path}: the devices' contributions add up to {total:.4g} V^2/Hz against "
                              f"{onoise ** 2:.4g} in total; the contribution vectors are incomplete")
-    for figure in [name for name, _ in GROUPS] + [OTHER_GROUP]:
-        if figure in groups:
-            figures[figure] = groups[figure] / source_term
+    empty = [figure for figure in required if figure not in groups]
+    if empty:
+        raise NoiseDataError(f"{noise.path}: no device falls in {', '.join(empty)}")
+    for figure in FIGURES + (OTHER_GROUP,):
+        figures[figure] = groups.get(figure, 0.0) / source_term
     return figures
 
 
 def figures_of_run(folder):
-    figures = measure(read_raw(folder / AC_FILE), read_raw(folder / NOISE_FILE))
-    for name, _ in GROUPS:
-        if name not in figures:
-            print(f"lna.nf: no device falls in {name}", file=sys.stderr)
-    return figures
+    ac, noise = read_raw(folder / AC_FILE), read_raw(folder / NOISE_FILE)
+    return measure(ac, noise, subcircuit_devices(folder / CELLS_FILE, CORE_CELL))
 
 
 if __name__ == "__main__":

@@ -73,14 +73,6 @@ def check_port_order(network, path=""):
             f"at least {MIN_DIRECTIVITY_DB:g} dB above reverse")
 
 
-def rollett_k(s):
-    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
-    loop = np.abs(s12 * s21)
-    with np.errstate(divide="ignore"):
-        return np.where(loop > 0, (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * loop), np.inf)
-
-
 def edwards_sinsky_mu(s):
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
@@ -94,7 +86,7 @@ def measure(network):
     s11_db = 20 * np.log10(np.maximum(np.abs(network.s[:, 0, 0]), 1e-300))
     return {
         "s11_max_db": float(np.max(s11_db[band])),
-        "k_min": float(np.min(rollett_k(network.s[sweep]))),
+        "k_min": float(np.min(network.stability[sweep])),
         "mu_min": float(np.min(edwards_sinsky_mu(network.s[sweep]))),
     }
 

@@ -9,10 +9,11 @@ from lna.post import PostError, read_raw, report
 TONE_HZ = 2.44e9
 WINDOW_PERIODS = 8
 SETTLE_BAND_DB = 1.0
+DC_BAND_V = 0.010
 FINAL_NS = 100.0
 AFTER_ENABLE_NS = 900.0
 RAW_FILE = "wake.raw"
-COLUMNS = ("v(rfin)", "v(rfout)", "v(en)", "v(wake)", "i(vdd)", "i(wake_leg)")
+COLUMNS = ("v(rfin)", "v(rfout)", "v(en)", "v(wake)", "i(vdd)", "v(vc)")
 
 
 class WakeDataError(PostError):
@@ -51,18 +52,20 @@ def tone_amplitude(time, signal, start, stop, frequency=TONE_HZ):
 
 
 def gain_track(time, vin, vout, frequency=TONE_HZ):
-    """(window start times, gain in dB) over consecutive windows of whole periods."""
+    """(window start times, gain in dB, mean of vout, window span) over windows of whole periods."""
     step = 1 / (32 * frequency)
     grid = np.arange(time[0], time[-1], step)
     vin, vout = np.interp(grid, time, vin), np.interp(grid, time, vout)
     span = WINDOW_PERIODS / frequency
     starts = np.arange(grid[0], grid[-1] - span, span)
-    gains = []
+    gains, levels = [], []
     for start in starts:
         inside = tone_amplitude(grid, vin, start, start + span, frequency)
         outside = tone_amplitude(grid, vout, start, start + span, frequency)
         gains.append(20 * np.log10(max(outside, 1e-30) / max(inside, 1e-30)))
-    return starts, np.array(gains), span
+        window = (grid >= start) & (grid < start + span)
+        levels.append(np.mean(vout[window]))
+    return starts, np.array(gains), np.array(levels), span
 
 
 def measure(time, data, vdd):
@@ -75,22 +78,33 @@ def measure(time, data, vdd):
     if wake_end is None:
         raise WakeDataError("wake never falls after enable")
 
-    starts, gains, span = gain_track(time, data["v(rfin)"], data["v(rfout)"])
-    final = np.median(gains[starts >= time[-1] - FINAL_NS * 1e-9 - span])
+    starts, gains, levels, span = gain_track(time, data["v(rfin)"], data["v(rfout)"])
+    last = starts >= time[-1] - FINAL_NS * 1e-9 - span
+    final = np.median(gains[last])
     outside = np.flatnonzero(np.abs(gains - final) > SETTLE_BAND_DB)
     settled_at = starts[outside[-1]] + span if outside.size else starts[0]
 
+    # the mixer gate's DC level, as the mean over whole tone periods
+    final_level = np.mean(levels[last])
+    away = np.flatnonzero(np.abs(levels - final_level) > DC_BAND_V)
+    level_at = starts[away[-1]] + span if away.size else starts[0]
+
+    # the cascode gate's start-up, which carries M1's bias
+    vc = data["v(vc)"]
+    vc_final = np.mean(vc[time >= time[-1] - FINAL_NS * 1e-9])
+    vc_away = np.flatnonzero((np.abs(vc - vc_final) > DC_BAND_V) & (time > enable))
+    vc_at = time[vc_away[-1] + 1] if vc_away.size else enable
+
     current = -data["i(vdd)"]
     late = time >= time[-1] - FINAL_NS * 1e-9
-    before_end = (time >= wake_end - 10e-9) & (time < wake_end - 2e-9)
-    if not before_end.any():
-        raise WakeDataError("the wake pulse is too short to read the replica leg's current")
-    leg = data["i(wake_leg)"]
     return {
         "t_settle_ns": (settled_at - enable) * 1e9,
+        "t_dc_ns": (level_at - enable) * 1e9,
         "gain_db": final,
+        "rfout_dc_v": final_level,
+        "t_vc_ns": (vc_at - enable) * 1e9,
+        "vc_v": vc_final,
         "p_mw": vdd * np.mean(current[late]) * 1e3,
-        "i_wake_leg_ua": np.mean(np.abs(leg[before_end])) * 1e6,
         "wake_pulse_ns": (wake_end - enable) * 1e9,
     }
 

@@ -4,6 +4,26 @@ import pytest
 from spice_runs import CASES, run_ngspice, run_post
 
 from lna import nf
+from lna.post import read_raw
+
+# an extracted core's numbered devices, and a schematic core's named ones
+CORE_NETLIST = """* core
+.subckt lna_core g_in s1 d2 en wake iref vdd vss
+X0 d1 g1 s1 vss sg13_lv_nmos w=4u l=0.13u
+X1 s1 g1 d1 vss sg13_lv_nmos w=4u l=0.13u
+X2 d1 g1 vss vss sg13_lv_nmos w=4u l=0.13u
+X7 d2 vc d1 vss sg13_lv_nmos
++ w=4u l=0.13u
+X9 iref g1 rhigh w=1u l=5u
+X12 g1 g1 nr vss sg13_lv_nmos w=4u l=0.13u
+xm1 d1 g1 s1 vss sg13_lv_nmos w=320u l=0.13u ng=80
+xrb iref g1 vss rhigh w=1u l=5u b=0
+C3 g1 vss 1.2f
+.ends lna_core
+.subckt lna_load d2 vdd vss
+X0 d1 g1 s1 vss sg13_lv_nmos w=4u l=0.13u
+.ends lna_load
+"""
 
 
 @pytest.fixture(scope="module")
@@ -14,6 +34,7 @@ def pads(tmp_path_factory):
 def copy_run(source, target):
     for name in (nf.AC_FILE, nf.NOISE_FILE):
         shutil.copy(source / name, target / name)
+    (target / nf.CELLS_FILE).write_text(CORE_NETLIST)
     return target
 
 
@@ -28,12 +49,23 @@ def assert_refused(folder, message):
 
 @pytest.mark.parametrize("loss", [6, 3])
 def test_pad_reads_its_loss(pads, loss):
-    result, figures = run_post("lna.nf", pads[loss])
-    assert result.returncode == 0, result.stderr
+    ac, noise = (read_raw(pads[loss] / name) for name in (nf.AC_FILE, nf.NOISE_FILE))
+    figures = nf.measure(ac, noise, {}, required=())
     assert abs(figures["nf_db"] - loss) < 0.05
     assert abs(figures["gain_db"] + loss) < 0.05
     assert abs(figures["f1_other"] - (10 ** (loss / 10) - 1)) < 0.01
-    assert "f1_m1" not in figures
+    assert figures["f1_m1"] == 0
+
+
+def test_empty_group_fails(pads, tmp_path):
+    copy_run(pads[6], tmp_path)
+    assert_refused(tmp_path, "no device falls in f1_coils, f1_rb, f1_m1, f1_tank, f1_m2_buffer_mixer")
+
+
+def test_missing_netlist_fails(pads, tmp_path):
+    copy_run(pads[6], tmp_path)
+    (tmp_path / nf.CELLS_FILE).unlink()
+    assert_refused(tmp_path, "cannot read the run's netlist")
 
 
 # bad input
@@ -75,29 +107,54 @@ def test_noise_run_without_contributions_fails(tmp_path):
     deck = (CASES / "pad_6db.sp").read_text().replace("2.9e9 1\n", "2.9e9\n")
     (tmp_path / "pad_summary_off.sp").write_text(deck)
     run_ngspice(tmp_path / "pad_summary_off.sp", tmp_path)
+    (tmp_path / nf.CELLS_FILE).write_text(CORE_NETLIST)
     assert_refused(tmp_path, "contribution vectors are incomplete")
 
 
 def test_files_of_two_runs_fail(pads, tmp_path):
     shutil.copy(pads[6] / nf.AC_FILE, tmp_path / nf.AC_FILE)
     shutil.copy(pads[3] / nf.NOISE_FILE, tmp_path / nf.NOISE_FILE)
+    (tmp_path / nf.CELLS_FILE).write_text(CORE_NETLIST)
     assert_refused(tmp_path, "not of one run")
 
 
 # breakdown groups
 
+@pytest.fixture(scope="module")
+def core_devices(tmp_path_factory):
+    path = tmp_path_factory.mktemp("netlist") / nf.CELLS_FILE
+    path.write_text(CORE_NETLIST)
+    return nf.subcircuit_devices(path, nf.CORE_CELL)
+
+
+def test_netlist_reading(core_devices):
+    assert core_devices["x7"] == ("sg13_lv_nmos", ("d2", "vc", "d1", "vss"))
+    assert core_devices["x9"] == ("rhigh", ("iref", "g1"))
+    assert "c3" not in core_devices
+    assert len(core_devices) == 8
+
+
 @pytest.mark.parametrize("vector, group", [
     ("onoise_r.xdut.xlg.r1", "f1_coils"),
     ("onoise_r.xdut.xls.r1", "f1_coils"),
     ("onoise_n.xdut.xcore.xm1.nsg13_lv_nmos", "f1_m1"),
-    ("onoise_n.xdut.xcore.xm10.nsg13_lv_nmos", "f1_other"),
+    ("onoise_n.xdut.xcore.x0.nsg13_lv_nmos", "f1_m1"),
+    ("onoise_n.xdut.xcore.x1.nsg13_lv_nmos", "f1_m1"),
+    ("onoise_n.xdut.xcore.x2.nsg13_lv_nmos", "f1_other"),
+    ("onoise_n.xdut.xcore.x7.nsg13_lv_nmos", "f1_m2_buffer_mixer"),
+    ("onoise_n.xdut.xcore.x9.nr1", "f1_rb"),
+    ("onoise_n.xdut.xcore.x12.nsg13_lv_nmos", "f1_other"),
     ("onoise_n.xdut.xcore.xrb.nr1", "f1_rb"),
     ("onoise_n.xdut.xload.xrq.nr1", "f1_tank"),
     ("onoise_r.xdut.xld.r1", "f1_tank"),
-    ("onoise_n.xdut.xcore.xm2.nsg13_lv_nmos", "f1_m2_buffer_mixer"),
     ("onoise_n.xdut.xbuffer.xm3.nsg13_lv_nmos", "f1_m2_buffer_mixer"),
     ("onoise_n.xmix.xm5.nsg13_lv_nmos", "f1_m2_buffer_mixer"),
     ("onoise_rseries1", "f1_other"),
 ])
-def test_groups(vector, group):
-    assert nf.group_of(nf.instance_path(vector)) == group
+def test_groups(core_devices, vector, group):
+    assert nf.group_of(nf.instance_path(vector), core_devices) == group
+
+
+def test_device_missing_from_the_netlist_fails(core_devices):
+    with pytest.raises(nf.NoiseDataError, match="no instance x99"):
+        nf.group_of("xdut.xcore.x99", core_devices)

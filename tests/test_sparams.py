@@ -68,14 +68,15 @@ def test_matched_pad_stability():
     half = np.zeros((3, 2, 2), complex)
     half[:, 0, 1] = half[:, 1, 0] = 0.5
     network = skrf.Network(frequency=np.array([0.1e9, 2.44e9, 10e9]), s=half, z0=50, f_unit="Hz")
-    assert sparams.rollett_k(network.s) == pytest.approx([2.125] * 3)
+    assert network.stability == pytest.approx([2.125] * 3)
     assert sparams.edwards_sinsky_mu(network.s) == pytest.approx([4.0] * 3)
 
 
 def test_potentially_unstable_two_port():
     # delta = 0.25 - 0.4 = -0.15, by hand
     s = np.array([[[0.5, 0.2], [2.0, 0.5]]])
-    assert sparams.rollett_k(s) == pytest.approx([0.5225 / 0.8])
+    network = skrf.Network(frequency=np.array([2.44e9]), s=s, z0=50, f_unit="Hz")
+    assert network.stability == pytest.approx([0.5225 / 0.8])
     assert sparams.edwards_sinsky_mu(s) == pytest.approx([0.75 / 0.975])
 
 

@@ -11,6 +11,11 @@ TAU = 50e-9
 GAIN = 10.0
 
 
+DC_STEP = 0.3
+DC_TAU = 40e-9
+VC_TAU = 5e-9
+
+
 def record(path, enable_rises=True, stop=1.05e-6, settle=TAU):
     time = np.arange(0, stop, 10e-12)
     on = time >= ENABLE
@@ -18,10 +23,11 @@ def record(path, enable_rises=True, stop=1.05e-6, settle=TAU):
     wake_pin = np.where(on & (time < ENABLE + PULSE), VDD, 0.0)
     envelope = np.where(on, GAIN * (1 - np.exp(-(time - ENABLE) / settle)), 0.001)
     vin = 1e-3 * np.sin(2 * np.pi * wake.TONE_HZ * time)
-    vout = 0.4 + 1e-3 * envelope * np.sin(2 * np.pi * wake.TONE_HZ * time + 0.3)
+    level = 0.4 - np.where(on, DC_STEP * np.exp(-(time - ENABLE) / DC_TAU), 0.0)
+    vout = level + 1e-3 * envelope * np.sin(2 * np.pi * wake.TONE_HZ * time + 0.3)
     current = np.where(on, -3e-3, -1e-8)
-    leg = np.where(wake_pin > 0, 8e-4, 0.0)
-    write_raw(path, ("time", *wake.COLUMNS), np.column_stack([time, vin, vout, en, wake_pin, current, leg]))
+    vc = np.where(on, 0.9 * (1 - np.exp(-(time - ENABLE) / VC_TAU)), 0.0)
+    write_raw(path, ("time", *wake.COLUMNS), np.column_stack([time, vin, vout, en, wake_pin, current, vc]))
     return path
 
 
@@ -44,7 +50,9 @@ def test_known_settling(tmp_path):
     assert abs(figures["t_settle_ns"] - expected) < 5
     assert abs(figures["gain_db"] - 20) < 0.05
     assert abs(figures["p_mw"] - 3.6) < 0.01
-    assert abs(figures["i_wake_leg_ua"] - 800) < 1
+    assert abs(figures["t_dc_ns"] - DC_TAU * np.log(DC_STEP / wake.DC_BAND_V) * 1e9) < 5
+    assert abs(figures["rfout_dc_v"] - 0.4) < 1e-4
+    assert abs(figures["t_vc_ns"] - VC_TAU * np.log(0.9 / wake.DC_BAND_V) * 1e9) < 0.1
     assert abs(figures["wake_pulse_ns"] - 50) < 0.1
 
 

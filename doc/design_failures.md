@@ -10,7 +10,19 @@ Each entry is a failure met while the first-cut transistors were brought up, wit
 
 **M1 ran 5% below 2.0 mA.** The 3.3 ohm series resistance of Ls degenerates M1 at DC, which the mirror does not see. N was raised from 38 to 40.
 
-**M1's current spreads over the corners (open).** M1 carries 1.60 mA at ss_cold and 2.48 mA at ff_hot against 2.0 mA +-10%. With vc at vdd, M1's Vds is vdd less M2's Vgs, while MB's Vds is its own Vgs, and the difference runs from -0.13 V at ss_cold to +0.39 V at ff_hot. A longer L (up to 0.35 um) did not help, and a replica stack that biases vc reached +-14% only, because vc cannot rise above vdd at the slow corners. The item stays open as core-bias in signoff/pending.
+**M1's current spread over the corners.** With vc at vdd, M1 carried 1.60 mA at ss_cold and 2.48 mA at ff_hot against 2.0 mA +-10%, because M1's Vds was vdd less M2's Vgs while MB's was its own Vgs. A longer L (up to 0.35 um) did not help, and a replica stack that biased vc reached +-14% only, because vc cannot rise above vdd at the slow corners. The mirror is now a wide-swing cascode: MBK, a copy of M2 at 1/40, sits on MB with MB's gate taken from its top, and vc comes from a stack (MV2 on MV1) one Vgs(M2) above a low-density diode. It took three tries on the core_bias bench (schematic, five corners):
+
+| Try | Change | M1 current |
+|---|---|---|
+| 1 | MBK 5.6 um in 2.8 um fingers, MB 8 um | 1.84 to 1.98 mA |
+| 2 | MBK in 4 um fingers like M2 | 1.80 to 1.93 mA |
+| 3 | MBK as in try 1, MB 7.6 um | 1.95 to 2.09 mA |
+
+Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after try 1 is the DC drop across Ls's 3.3 ohm, which MB does not see, so MB was narrowed by 5%.
+
+**A cascode on the replica cost 0.5 dB of NF.** MR first got its own copy of M2 (MRK) so that the replica would force MB's gate voltage exactly. While the leg idles, MRK's gate is at vc and its channel stays on, so g1 sees MRK's channel and the capacitance behind it. NF at tt went from 2.50 to 2.99 dB (f1_other from 0.015 to 0.118). MRK was removed; the replica's small Vds error settles through Rb as before.
+
+**The lower vc took 0.2 dB of gain.** M1's Vds fell from about 0.75 V to 0.41 to 0.46 V with the new vc, and the gain to the mixer gate at tt went from 20.35 to 20.15 dB. NF moved by 0.01 dB. This was accepted.
 
 **The wake replica started late at ss_cold.** While g1 is still low, Rb drains about 45 of the 50 uA out of VB, so the copy in MBc stays near zero for 15 to 20 ns. A 1.5 pF kick capacitor from wake_b to the PMOS mirror gate now pulls that gate down at the wake edge. The error on g1 10 ns after enable went from -170 mV to -74 mV.
 
@@ -34,12 +46,18 @@ Each entry is a failure met while the first-cut transistors were brought up, wit
 
 **Building M4 from MB's 4 um unit raised the buffer loss to 2.7 dB.** The wider M4 loads the follower output. M3 was widened to 200 um and Cc raised to 2.9 pF, which brought the loss back to 2.41 dB at tt.
 
+**The mixer gate's DC level came back in 118 ns at ss_cold.** At enable the follower output falls by about 0.45 V and rfout with it, and the 2.9 pF Cc then recharged through the mixer's gate resistor with about 25 ns of time constant (t_dc_ns 117.5 at ss_cold, schematic). Cc was oversized against the mixer gate's 50 fF, so it was cut to 1 pF. t_dc_ns at ss_cold is now 61.8 ns, the gain at tt fell by 0.3 dB and NF did not move. Holding the follower output near its level in power-down was not an option, because M3's gate sits at vdd through Ld and it would draw its full current.
+
 ## Benches
 
 **wrs2p wrote no Touchstone file.** It needs a vector Rbase, which the sp analysis does not create. The sparam bench sets it to 50 ohm before writing.
 
 **Gear integration ate the tone.** The wake bench read 19.68 dB at tt with method=gear, against 20.28 dB with trap on the same deck and 20.35 dB from the AC analysis of the noise bench. Gear's numerical damping at 20 points a period took 0.6 dB. The wake bench now integrates with trap.
 
-**The replica leg's current read low at ss_cold.** The first wake bench took it as the supply current late in the pulse less the final supply current, which gave 190 uA at ss_cold because M1 was still short of its final current. The bench now probes the PMOS mirror output directly and reads 559 uA there.
+**The replica leg's current read low at ss_cold.** The first wake bench took it as the supply current late in the pulse less the final supply current, which gave 190 uA at ss_cold because M1 was still short of its final current. The bench then probed the PMOS mirror output directly and read 559 uA there.
 
-**The raw file renamed the replica leg's vector.** A vector made by `let` from a device current keeps the type current, so `write` stores it as i(NAME), and lna.wake first found no vector i_wake_leg. The bench now names it wake_leg and the post reads i(wake_leg).
+**The raw file renamed the replica leg's vector.** A vector made by `let` from a device current keeps the type current, so `write` stores it as i(NAME), and lna.wake first found no vector i_wake_leg. The bench named it wake_leg and the post read i(wake_leg).
+
+**Device probes do not survive extraction.** The extracted core numbers its devices, so the wake bench's probe of the replica leg's PMOS output names nothing once the core is drawn, and the leg has no port or resistor to measure across. The figure was dropped. The bench now saves the labelled net vc instead, for the cascode gate's start-up (t_vc_ns).
+
+**The noise groups matched nothing in the extracted core.** lna.nf grouped the core's devices by instance name (xm1, xrb, xm2), and the extracted x0, x1 ... would all have fallen into f1_other. The core's groups now go by model and terminal nets, read from the run's own netlist, which works the same on the schematic, and a group that no device falls in fails the post.
