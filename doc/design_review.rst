@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any design work by reviewers who saw only the specification, the
 plan and the locked limits, and a second reading of the plan added one case later. The table
-keeps each failing case, how the design answers it and the test or run that covers it. Figures
-are schematic simulations from ``signoff sim signoff/lna.toml BENCH --corner CORNER`` (or the
-whole ``signoff run signoff/lna.toml``) on the first-cut transistors.
+keeps each failing case, how the design answers it and the test or run that covers it. The
+figures in DR1 to DR9 are schematic simulations of the first-cut transistors, from ``signoff sim
+signoff/lna.toml BENCH --corner CORNER`` or the whole ``signoff run signoff/lna.toml``, made before
+the core was drawn and its mirror changed. From DR10 on each row names its run. "Extracted" there
+means lna_core from its layout (capacitance only) with the load, buffer and mixer pair as
+schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +36,9 @@ whole ``signoff run signoff/lna.toml``) on the first-cut transistors.
      - Breaks the circuit
      - Every switch has its source at a rail. Two CMOS inverters in the core make en_b and
        wake_b.
-     - The wake bench prints the replica leg's current (i_wake_leg_ua): 559 uA at ss_cold during
-       the pulse, so the leg conducts at the corner where a pass switch would not.
+     - Row wake at ss_cold, which needs the leg to conduct there: 55.2 ns on the extracted core.
+       On the schematic the wake bench read 559 uA in the leg at ss_cold during the pulse, by a
+       device probe that the extracted core no longer allows (see DR15).
    * - DR3
      - At ff_hot and 85 C, M1 under a cascode that stays on leaks 1.2 to 2.4 uA, and M4 another
        0.4 uA, against a 1 uA budget.
@@ -57,16 +61,14 @@ whole ``signoff run signoff/lna.toml``) on the first-cut transistors.
      - Risk to gain margin
      - Loaded Q 3.0 to 3.4 (3.25 at tt), Ld 6 nH, Rp about 300 ohm. Cd is to be centred on the
        extracted netlist.
-     - Row gain at every corner. The tank's Q over the corners (2.94 at ff_hot to 3.62 at
-       ss_cold) is to be brought inside 3.0 to 3.4 with the corners work.
+     - Row gain at every corner. The tank's Q over the corners is DR11.
    * - DR6
      - The model first covered only the input stage and load, and M1 runs 10 to 20% off 2.0 mA
        because MB and M1 see different Vds.
      - Risk to model_nf
      - The model will cover the whole chain. N is set by simulation (M1 = 40 x MB, 2.015 mA at
        tt).
-     - Row model_nf (pending, model not built). M1's current over the corners is still 1.60 to
-       2.48 mA, listed as core-bias in signoff/pending.
+     - Row model_nf (pending, model not built). M1's current over the corners is DR10.
    * - DR7
      - A port's z0 also loads the DC point, so port 2 at the mixer gate would hold it near 0 V and
        the sparam bench would measure the mixer pair with M5 off.
@@ -91,73 +93,238 @@ whole ``signoff run signoff/lna.toml``) on the first-cut transistors.
      - Project row wake_long_pulse in signoff/lna.toml: 100 ns pulse, 20 fixed-seed mismatch
        samples at ss_cold, held to the specification's 250 ns. Every sample settles within
        105 ns.
+   * - DR10
+     - M1 ran 1.60 mA at ss_cold and 2.48 mA at ff_hot against the 2 mA that the match and the
+       noise are built on. With vc at vdd, M1's Vds followed the supply and MB's did not.
+     - Breaks the design basis
+     - A wide-swing cascode mirror: MBK (M2 scaled by 1/40) on MB with MB's gate from its top,
+       and vc from a stack (MV2 on MV1) fed by a PMOS copy of iref, boosted 8 times during wake
+       and pulled to vss in power-down. MB is 5% narrower than M1/40 for the DC drop across Ls.
+     - Project row core_bias in signoff/lna_core.toml (1.8 to 2.2 mA, every corner), extracted:
+       2.02 mA at tt, 1.95 (ss_cold) to 2.09 mA (ff_hot). Start-up in the wake bench
+       (t_vc_ns, the time vc takes to come within 10 mV of its final level): 54.6 ns at ss_cold
+       and 62.0 ns at ff_hot, where vc settles back from the boost just after the 50 ns pulse.
+       Row wake still 55.2 ns at ss_cold. Three tries are in doc/design_failures.md.
+   * - DR11
+     - The tank's loaded Q spans more than 3.0 to 3.4 over the corners, and the tank and the
+       stages after it take about twice their F - 1 lines.
+     - Risk to gain and NF after extraction
+     - Cd re-centred on the extracted netlist (15.9 um square, f0 2.44 GHz at tt). Q is not
+       brought inside 3.0 to 3.4, because its spread comes from the kit's passive corners and no
+       choice of Cd or Rq narrows it: Q = Rp sqrt(Cd / Ld), and the slow corners' wcs passives
+       raise both Rp and cap_cmim together, the fast corners' bcs lower both. The spread, -6% to
+       +9% about tt, is 15% from end to end against the window's 13%, and centring Rq would only
+       move the miss from one end to the other.
+     - Tank bench (``signoff sim signoff/lna.toml tank --corner CORNER``, extracted core): Q
+       3.09 at tt, 2.90 (ff_hot) to 3.38 (ss_cold); f0 2.37 (ss_hot) to 2.52 GHz (ff_hot). Rows
+       gain (18.91 dB worst, ss_hot) and nf (3.16 dB worst, ss_hot) hold at every corner on the
+       extracted core. The breakdown at tt is below.
+   * - DR12
+     - Rollett K came from the project's own formula where the specification has it come
+       through scikit-rf.
+     - Requirement not met as written
+     - K is ``Network.stability``; mu stays. Its minimum lies at 0.1 GHz, where the output is
+       AC-coupled and the amplifier nearly unilateral, so mu is 1/|S22| of that output.
+     - Row rollett_k at every corner, extracted: 14.6 worst (ff_cold). The sparam tests check
+       ``Network.stability`` on a matched pad and a hand-worked two-port, and the post's k_min
+       against K computed in Z parameters.
+   * - DR13
+     - At enable the mixer gate's DC level fell about 0.3 V and took about 150 ns at ss_cold to
+       come back, while the tone gain was within 1 dB at 55 ns, and nothing measured it.
+     - Risk to the receiver's wake, unmeasured
+     - The wake bench prints t_dc_ns. Cc was 2.9 pF against the mixer gate's 50 fF and
+       recharged through the mixer's gate resistor with about 25 ns; it is now 1 pF, which
+       costs 0.3 dB of gain.
+     - Wake bench, whole sign-off run, extracted: t_dc_ns 38.9 ns at tt, 61.8 ns at ss_cold
+       (117.5 ns with the 2.9 pF Cc, schematic), 22.5 ns at ff_hot.
+   * - DR15
+     - Once lna_core is drawn, a fault patched into design/lna_core.spice changes nothing that
+       is simulated, and a fault such as Cp returned to vss moves S11 and NF by less than their
+       margins. Extraction renumbers the core's devices, so noise groups by instance name
+       match nothing and fall silently into f1_other.
+     - Faults that cannot be caught, a wrong noise breakdown
+     - The circuit fault patches lna_load (Rq's length 0.49 um for 4.9 um), the layout fault
+       patches layout/lna_core.tcl (MB's gate drop on the g1 track). lna.nf groups the core's
+       devices by model and terminal nets from the run's own netlist, and fails on an empty
+       group. The replica leg's current, a device probe, is dropped from the wake bench.
+     - Fault rq_decimal_slip in signoff/lna.toml fails row gain in the sign-off run's faults
+       check (9.1 dB at tt in an earlier scratch copy with the 2.9 pF Cc, schematic). Fault
+       mb_gate_on_g1 in signoff/lna_core.toml is caught by LVS in that configuration's run. The noise bench on the extracted core fills every group (below), and the
+       nf tests cover an extracted netlist, drain and source either way round, and an empty
+       group.
+   * - DR16
+     - Holding the follower output at its level in power-down turns M3 on, because its gate
+       sits at vdd through Ld; and a 10 mV window on the raw rfout never closes with a 1 mV
+       tone, which swings it by 10 mV.
+     - Breaks pd_current; an ill-posed figure
+     - Nothing acts in power-down: the recovery is shortened by the smaller Cc alone. t_dc_ns
+       takes the mean of rfout over whole tone periods (8 periods a window).
+     - Row pd_current at ff_hot, extracted: 0.73 uA. Row wake at every corner. The wake tests
+       check t_dc_ns on a record with a known DC recovery under a tone.
 
 Noise breakdown at tt
 ---------------------
 
-The noise bench prints the F - 1 share of each group of devices at 2.44 GHz
-(``signoff sim signoff/lna.toml noise --corner tt --samples 0``, schematic). NF is 2.48 dB.
+The noise bench prints the F - 1 share of each group of devices at 2.44 GHz. The first column is
+from the whole ``signoff run signoff/lna.toml`` on the extracted core (NF 2.70 dB), the second
+from ``signoff sim signoff/lna.toml noise --corner tt --samples 0`` on the schematic of the
+present design before the layout existed (NF 2.50 dB).
 
 .. list-table::
    :header-rows: 1
 
    * - Source
-     - F - 1
+     - F - 1, extracted
+     - F - 1, schematic
      - Budget
    * - Lg and Ls coils
-     - 0.275
+     - 0.271
+     - 0.276
      - 0.30
    * - Rb
-     - 0.026
+     - 0.024
+     - 0.027
      - 0.03
    * - M1
-     - 0.202
+     - 0.216
+     - 0.193
      - 0.40
    * - Tank (Rq and Ld)
-     - 0.117
+     - 0.134
+     - 0.121
      - 0.06
    * - M2, buffer and mixer gate
-     - 0.136
+     - 0.190
+     - 0.146
      - 0.05
    * - Other (MIM series resistance, bias, switches, wake leg)
+     - 0.027
      - 0.015
      -
    * - Total
-     - 0.771
+     - 0.862
+     - 0.778
      - 0.84
 
-The total closes, but the tank and the stages after it are each about twice their lines. The
-gain from rfin to d2 is 22.8 dB against the 25 dB that the tank line assumed, so the tank and
-everything after it count for more. Rb at ff_hot (0.045) is over its 0.03 line because Rb was
-halved for DR9.
+The extracted total is 0.02 over the budget's total, and the tank and the stages after it take
+two to four times their lines. The drawn core puts about 130 fF on d1 (M1's interleaved s1 and d1
+straps and the d1 to d2 overlap) and 115 fF on g1, which lowers the gain from rfin to d2 and lets
+M2 and the later stages count for more. The specification's limit of 4.0 dB still holds with
+0.84 dB to spare at ss_hot.
 
 Wake runs at ss_cold
 --------------------
 
 The wake bench at ss_cold (1.08 V, -40 C, slow passives) with the accepted pulse widths and with
-the reference current starting at enable. Each is one ``signoff sim signoff/lna.toml wake --corner
-ss_cold`` run on the schematic, with the ``--at`` setting in the first column. The 100 ns line is
-the project's wake_long_pulse row over 20 fixed-seed mismatch samples.
+the reference current starting at enable, on the extracted core. The nominal line is from the
+whole ``signoff run signoff/lna.toml``, the 100 ns line is the project's wake_long_pulse row over
+20 fixed-seed mismatch samples in that run, and the others are one ``signoff sim
+signoff/lna.toml wake --corner ss_cold --samples 0`` each, with the ``--at`` setting in the first
+column.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - t_settle_ns
-     - Replica leg current
+     - t_dc_ns
+     - t_vc_ns
    * - 50 ns pulse, iref before enable (nominal)
      - 55.2
-     - 559 uA
+     - 61.8
+     - 54.6
    * - 30 ns pulse (``--at wake_pulse=30n``)
-     - 32.3
-     - 364 uA
+     - 32.2
+     - 61.8
+     - 34.4
    * - 100 ns pulse, 20 mismatch samples
      - 101.1 to 104.4
-     - 308 to 737 uA
+     -
+     -
    * - 50 ns pulse, iref starting at enable (``--at iref_late=1``)
-     - 55.2
-     - 557 uA
+     - IREF_LATE_SETTLE
+     - IREF_LATE_DC
+     - IREF_LATE_VC
 
-In every case the gain is within 1 dB a few ns after the pulse ends. The 30 ns pulse leaves the
-replica less time to settle, which shows as the lower average leg current over the last 8 ns of
-the pulse, but the residual on g1 still stays inside the 1 dB band.
+In every case the gain is within 1 dB a few ns after the pulse ends, and vc is at its level
+within a few ns of it. The mixer gate's DC level does not depend on the pulse: it follows the
+follower output and Cc's recharge through the mixer's gate resistor.
+
+Crossings
+---------
+
+The sign-off corners pair slow transistors with slow passives at 1.08 V and fast ones with fast
+passives at 1.32 V. ``make crossings`` runs the shortest benches once more at the crossings that
+the specification's ranges also allow (crossings/corners.toml, outside signoff/, so CI does not
+run it), on the extracted core. Slow transistors cold is the sign-off corner ss_cold. Every row
+holds at every crossing, so nothing was mended and no crossing is kept as a row of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - core_bias (mA)
+     - NF (dB)
+     - Gain (dB)
+     - S11 (dB)
+     - K, mu
+     - Wake (ns)
+     - t_dc_ns
+     - Power-down (uA)
+   * - ss_cold: ss, 1.08 V, -40 C, wcs
+     - 1.954
+     - 2.11
+     - 20.04
+     - -18.0
+     - 15.5, 1.018
+     - 55.2
+     - 61.8
+     - 0.0001
+   * - ff_hot_low: ff, 1.08 V, 85 C, bcs
+     - 2.048
+     - 3.19
+     - 18.56
+     - -16.5
+     - 17.1, 1.036
+     - 52.0
+     - 22.5
+     - 0.64
+   * - ss_cold_bcs: ss, 1.08 V, -40 C, bcs
+     - 1.954
+     - 2.12
+     - 19.96
+     - -17.8
+     - 15.5, 1.028
+     - 51.9
+     - 35.5
+     - 0.0001
+   * - ss_hot_bcs: ss, 1.08 V, 85 C, bcs
+     - 2.015
+     - 3.19
+     - 18.89
+     - -17.4
+     - 18.1, 1.036
+     - 51.9
+     - 25.7
+     - 0.016
+   * - ff_hot_wcs: ff, 1.32 V, 85 C, wcs
+     - 2.083
+     - 3.13
+     - 19.07
+     - -17.3
+     - 16.7, 1.024
+     - 52.0
+     - 38.9
+     - 0.73
+   * - ff_cold_wcs: ff, 1.32 V, -40 C, wcs
+     - 2.007
+     - 2.16
+     - 19.75
+     - -17.1
+     - 14.6, 1.018
+     - 52.0
+     - 52.0
+     - 0.006
+
+The worst NF at a crossing, 3.19 dB with slow transistors hot against fast passives, is 0.02 dB
+above the worst sign-off corner and 0.81 dB inside the specification's limit.

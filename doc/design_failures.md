@@ -61,3 +61,15 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 **Device probes do not survive extraction.** The extracted core numbers its devices, so the wake bench's probe of the replica leg's PMOS output names nothing once the core is drawn, and the leg has no port or resistor to measure across. The figure was dropped. The bench now saves the labelled net vc instead, for the cascode gate's start-up (t_vc_ns).
 
 **The noise groups matched nothing in the extracted core.** lna.nf grouped the core's devices by instance name (xm1, xrb, xm2), and the extracted x0, x1 ... would all have fallen into f1_other. The core's groups now go by model and terminal nets, read from the run's own netlist, which works the same on the schematic, and a group that no device falls in fails the post.
+
+## Layout of lna_core
+
+**The MIM generator clipped the large capacitors.** cap_cmim's generator limits a side to 30 um unless wmax and lmax are raised, so Cdc (63 um), Cvc (37 um) and Ck (32 um) came out short. The script now passes wmax 80 and lmax 80.
+
+**The rhigh landed away from where it was asked.** Its generator puts its own corner at the cursor, not the body's. The script places it and then moves it by the offset read from the cell.
+
+**Magic wrote a GDS from a failed script.** Magic exits 0 when its Tcl stops with an error, so a stale build/layout/lna_core.gds could have been signed off. `make layout` now deletes the GDS first, and the script refuses to write one when two nets meet on a layer or a generated cell's outline differs from what the placement expects.
+
+**First DRC run: M3.b, M3.e and V3.b.** Where a diode-connected device's gate and drain dropped to one track side by side, the two Metal3 drops merged into a wide line beside another net, and their Via3 cuts came closer than 0.22 um. The drops of such a device now share one x position. M2's gate drops came too close to the vc drops of the PMOS row above and were moved onto them. Via pads are 0.38 um, under the 0.39 um at which Metal2 to Metal5 count as wide.
+
+**Extraction cost 0.2 dB of NF.** On the extracted core NF at tt is 2.70 dB against 2.50 dB on the schematic with its wire-load estimates. d1 carries 133 fF of wiring, 70 fF of it to s1 from M1's interleaved straps, and g1 115 fF. M2's group went from 0.146 to 0.190 of F - 1 and the gain to the mixer gate fell by 0.5 dB. Narrower s1 and d1 straps (1.0 um wide, 1.2 um apart) cut d1 to s1 to 53 fF in a trial layout and were not taken, because NF holds 0.84 dB inside its limit at the worst corner. The tank moved down to 2.415 GHz and Cd was re-centred from 16.2 to 15.9 um square.
