@@ -242,9 +242,9 @@ column.
      -
      -
    * - 50 ns pulse, iref starting at enable (``--at iref_late=1``)
-     - IREF_LATE_SETTLE
-     - IREF_LATE_DC
-     - IREF_LATE_VC
+     - 55.2
+     - 65.0
+     - 54.6
 
 In every case the gain is within 1 dB a few ns after the pulse ends, and vc is at its level
 within a few ns of it. The mixer gate's DC level does not depend on the pulse: it follows the
