@@ -2,10 +2,10 @@
 
 PYTHON ?= /usr/bin/python3
 VENV := build/venv
-PACKAGES := numpy scikit-rf matplotlib pytest
+PACKAGES := numpy scipy scikit-rf matplotlib pytest
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff venv layout kitrules layout-plot crossings clean
+.PHONY: all check test signoff venv layout kitrules layout-plot crossings optima datasheet clean
 
 all: signoff
 
@@ -53,6 +53,21 @@ CROSSINGS := ss_cold,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs,ff_cold_wcs
 crossings: venv
 	signoff sim crossings/lna_core.toml core_bias --corner $(CROSSINGS) --samples 0 --out build/crossings/lna_core
 	signoff sim crossings/lna.toml noise sparam wake pdown --corner $(CROSSINGS) --samples 0 --out build/crossings/lna
+
+# The model bench at tt, then whole-LNA transistor runs at the optima of its width and Cp sweep;
+# not part of CI. The table goes into the datasheet.
+optima: venv layout
+	signoff sim signoff/lna.toml model --corner tt --samples 0 --out build/optima/model
+	$(VENV)/bin/python -m lna.optima build/optima/model/spec/model/tt build/optima/model/spice build/optima/extracted
+
+# Runs outside the nominal enable sequence at tt (datasheet/lna.toml), then doc/datasheet.md,
+# its plots and the README's results table from the last `make signoff`; not part of CI.
+DATASHEET_SIM := signoff sim datasheet/lna.toml
+datasheet: venv layout
+	$(DATASHEET_SIM) enable_only --corner tt --samples 0 --at wake_on=0 --out build/datasheet/no_wake
+	$(DATASHEET_SIM) retoggle --corner tt --samples 0 --out build/datasheet/retoggle
+	$(DATASHEET_SIM) pdown_bias --corner tt --samples 0 --at bias_on=1 --out build/datasheet/pdown_bias
+	$(VENV)/bin/python -m lna.datasheet build/signoff/lna build/datasheet
 
 clean:
 	rm -rf build

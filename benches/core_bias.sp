@@ -12,8 +12,8 @@ xwake wake wake_host vdd 0 sg13g2_buf_1
 
 * 50 ohm source, coils, and M1's current through a 0 V source under Ls
 rs rfin 0 50
-xlg rfin g_in coil l=5.85n
-xls s1 sense coil l=1.65n
+xlg rfin g_in coil l=5.51n
+xls s1 sense coil l=1.95n
 vsense sense 0 0
 xld vdd d2 coil l=6n
 

@@ -13,8 +13,8 @@ xwake wake wake_host vdd 0 sg13g2_buf_1
 
 * the LNA's blocks at top level, so d2 can take the test current
 rs rfin 0 50
-xlg rfin g_in coil l=5.85n
-xls s1 0 coil l=1.65n
+xlg rfin g_in coil l=5.51n
+xls s1 0 coil l=1.95n
 xld vdd d2 coil l=6n
 xcore g_in s1 d2 en wake iref vdd 0 lna_core
 xload d2 vdd 0 lna_load

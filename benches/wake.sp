@@ -2,8 +2,8 @@
 .include ../design/coil.spice
 .include ../design/lna.spice
 
-* pulse width, late iref and enable time; an `at` entry may override them
-.param wake_pulse=50n iref_late=0 t_enable=20n
+* pulse width, late iref, enable time and wake_on=0 for no wake pulse; an `at` entry may override them
+.param wake_pulse=50n iref_late=0 t_enable=20n wake_on=1
 .param tone=2.44g
 
 * supplies and bias; the mixer has its own supply so it stays out of p_mw
@@ -14,7 +14,7 @@ imix vddm ibias 100u
 
 * host sequencer through kit buffers
 ven_host en_host 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
-vwake_host wake_host 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd} {t_enable+wake_pulse} {vdd} {t_enable+wake_pulse+100p} 0)
+vwake_host wake_host 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd*wake_on} {t_enable+wake_pulse} {vdd*wake_on} {t_enable+wake_pulse+100p} 0)
 xen en en_host vdd 0 sg13g2_buf_1
 xwake wake wake_host vdd 0 sg13g2_buf_1
 

@@ -2,8 +2,8 @@
 .subckt lna rfin rfout en wake iref vdd vss
 
 * coils, outside the drawn core
-xlg rfin g_in coil l=5.85n
-xls s1 vss coil l=1.65n
+xlg rfin g_in coil l=5.51n
+xls s1 vss coil l=1.95n
 xld vdd d2 coil l=6n
 
 xcore g_in s1 d2 en wake iref vdd vss lna_core

@@ -4,8 +4,9 @@
 * input stage
 * Cdc 6 pF costs only 0.7 nH of extra Lg
 xcdc g1 g_in cap_cmim w=63u l=63u
-* Cp 0.12 pF brings Lg + Ls to 7.5 nH, on top of the Miller and wake-leg load of g1
-xcp g1 s1 cap_cmim w=9u l=9u
+* Cp 0.075 pF, the least that keeps Lg + Ls within 7.5 nH at this width: the
+* Miller, wake-leg and wiring load of g1 already does most of Cp's work
+xcp g1 s1 cap_cmim w=7u l=7u
 * 80 fingers of 4 um, near the NF optimum at 2 mA within the coil budget
 * M1 and M2 keep the kit's default rfmode=0, because rfmode=1 adds a fixed 40 ohm
 * gate resistance per instance whatever the finger count.

@@ -52,10 +52,10 @@ schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
      - The NF budget did not close: 2 ohm/nH over 6 to 8 nH of Lg plus Ls is 0.26 to 0.37 of
        F - 1, and the tank had been left out.
      - Risk to nf
-     - Lg + Ls at most 7.5 nH including Cdc's reactance (Lg 5.85 nH, Ls 1.65 nH), a tank line in
-       the budget, Rb chosen for ff_hot.
-     - Row nf at every corner (1.94 to 3.04 dB). Contribution breakdown of the noise bench at tt,
-       below.
+     - Lg + Ls at most 7.5 nH including Cdc's reactance (now Lg 5.51 nH and Ls 1.95 nH, see
+       DR19), a tank line in the budget, Rb chosen for ff_hot.
+     - Row nf at every corner, extracted: 2.04 to 3.09 dB (ff_hot). Contribution breakdown of the
+       noise bench at tt, below.
    * - DR5
      - Tank Q of 3 to 4 against cap_cmim +-10% moves f0 by 4.7% and costs 0.6 dB at Q 4.
      - Risk to gain margin
@@ -68,7 +68,8 @@ schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
      - Risk to model_nf
      - The model will cover the whole chain. N is set by simulation (M1 = 40 x MB, 2.015 mA at
        tt).
-     - Row model_nf (pending, model not built). M1's current over the corners is DR10.
+     - Row model_nf at every corner, extracted: 0.002 to 0.044 dB (DR18). M1's current over the
+       corners is DR10.
    * - DR7
      - A port's z0 also loads the DC point, so port 2 at the mixer gate would hold it near 0 V and
        the sparam bench would measure the mixer pair with M5 off.
@@ -101,7 +102,7 @@ schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
        and vc from a stack (MV2 on MV1) fed by a PMOS copy of iref, boosted 8 times during wake
        and pulled to vss in power-down. MB is 5% narrower than M1/40 for the DC drop across Ls.
      - Project row core_bias in signoff/lna_core.toml (1.8 to 2.2 mA, every corner), extracted:
-       2.02 mA at tt, 1.95 (ss_cold) to 2.09 mA (ff_hot). Start-up in the wake bench
+       1.99 mA at tt, 1.92 (ss_cold) to 2.05 mA (ff_hot), after Ls grew to 1.95 nH. Start-up in the wake bench
        (t_vc_ns, the time vc takes to come within 10 mV of its final level): 54.6 ns at ss_cold
        and 62.0 ns at ff_hot, where vc settles back from the boost just after the 50 ns pulse.
        Row wake still 55.2 ns at ss_cold. Three tries are in doc/design_failures.md.
@@ -115,9 +116,11 @@ schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
        raise both Rp and cap_cmim together, the fast corners' bcs lower both. The spread, -6% to
        +9% about tt, is 15% from end to end against the window's 13%, and centring Rq would only
        move the miss from one end to the other.
-     - Tank bench (``signoff sim signoff/lna.toml tank --corner CORNER``, extracted core): Q
-       3.09 at tt, 2.90 (ff_hot) to 3.38 (ss_cold); f0 2.37 (ss_hot) to 2.52 GHz (ff_hot). Rows
-       gain (18.91 dB worst, ss_hot) and nf (3.16 dB worst, ss_hot) hold at every corner on the
+     - Tank bench (``signoff sim signoff/lna.toml tank --corner CORNER``, extracted core, after
+       Cp was cut to 75 fF): Q 3.17 at tt, 2.97 (ff_hot) to 3.46 (ss_cold); f0 2.44 GHz at tt,
+       2.37 (ss_hot) to 2.52 GHz (ff_hot). The cascode's output admittance, which loads the tank,
+       follows the input network, so the new Lg and Ls raised Q at tt from 3.09. Rows
+       gain (18.68 dB worst, ff_hot) and nf (3.09 dB worst, ff_hot) hold at every corner on the
        extracted core. The breakdown at tt is below.
    * - DR12
      - Rollett K came from the project's own formula where the specification has it come
@@ -125,7 +128,7 @@ schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
      - Requirement not met as written
      - K is ``Network.stability``; mu stays. Its minimum lies at 0.1 GHz, where the output is
        AC-coupled and the amplifier nearly unilateral, so mu is 1/|S22| of that output.
-     - Row rollett_k at every corner, extracted: 14.6 worst (ff_cold). The sparam tests check
+     - Row rollett_k at every corner, extracted: 13.8 worst (ff_cold). The sparam tests check
        ``Network.stability`` on a matched pad and a hand-worked two-port, and the post's k_min
        against K computed in Z parameters.
    * - DR13
@@ -137,6 +140,22 @@ schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
        costs 0.3 dB of gain.
      - Wake bench, whole sign-off run, extracted: t_dc_ns 38.9 ns at tt, 61.8 ns at ss_cold
        (117.5 ns with the 2.9 pF Cc, schematic), 22.5 ns at ff_hot.
+   * - DR14
+     - Cp's benefit was unproven. Scratch runs of the whole LNA without Cp gave 0.1 dB better NF,
+       because the Miller and idle wake-leg capacitance already load g1, and with M1 at 320 um
+       and 6 uA/um a wider device adds capacitance almost for free.
+     - Risk to the stretch row and to the design's premise
+     - The model bench redoes the width and Cp sweep at 2 mA (20 to 150 fingers, Cp 0 to
+       0.8 pF in 25 fF steps, Lg and Ls matched at each point within the 7.5 nH budget) with the
+       same load on g1 in both arms, and ``make optima`` runs the whole LNA on transistors at
+       the optima. The design takes the best design with Cp that the transistors confirm (see
+       DR19); the no-Cp arm is never made worse.
+     - Model bench at tt, whole sign-off run (model on the extracted core's blocks):
+       cp_benefit_db -0.024 dB, best NF 2.620 dB without Cp against 2.644 dB with it. ``make
+       optima`` (extracted core with M1, MB and Cp edited in its netlist, tt): 2.63 dB for the
+       best design without Cp (90 fingers) and for the built one (80 fingers, 75 fF), 2.66 dB
+       for the sweep's best with Cp (90 fingers, 25 fF). The stretch row stays unmet with its
+       best figure, listed in signoff/pending; the three attempts are in doc/design_failures.md.
    * - DR15
      - Once lna_core is drawn, a fault patched into design/lna_core.spice changes nothing that
        is simulated, and a fault such as Cp returned to vss moves S11 and NF by less than their
@@ -148,7 +167,9 @@ schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
        devices by model and terminal nets from the run's own netlist, and fails on an empty
        group. The replica leg's current, a device probe, is dropped from the wake bench.
      - Fault rq_decimal_slip in signoff/lna.toml fails row gain in the sign-off run's faults
-       check (9.1 dB at tt in an earlier scratch copy with the 2.9 pF Cc, schematic). Fault
+       check (7.1 to 9.3 dB over the corners, extracted core). Fault coil_ohms_per_nh, the coil's
+       resistance written in ohm per nH with L in henry, which the transistors see and the
+       model's own coil terms do not, fails row model_nf there with nf_error_db 0.89 to 1.27 dB. Fault
        mb_gate_on_g1 in signoff/lna_core.toml is caught by LVS in that configuration's run. The noise bench on the extracted core fills every group (below), and the
        nf tests cover an extracted netlist, drain and source either way round, and an empty
        group.
@@ -161,14 +182,59 @@ schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
        takes the mean of rfout over whole tone periods (8 periods a window).
      - Row pd_current at ff_hot, extracted: 0.73 uA. Row wake at every corner. The wake tests
        check t_dc_ns on a record with a known DC recovery under a tone.
+   * - DR17
+     - Fitting M1 at two widths both at 2 mA puts them at 12.5 and 6.25 uA/um, where gm/Id is
+       about 13 and 17 /V, so their per-um terms cannot agree, and a loose bound would hide a
+       real error.
+     - A model check that fails by construction, or hides an error
+     - M1's per-um terms (its Y-matrix with the bulk as reference, gd0, and the gate and drain
+       noise with their correlation) are fitted as cubics in ln(density) over 2.5 to 30 uA/um
+       at 40 and 80 fingers, and the two fits are compared at equal density. A fit that leaves
+       more than 2% of its term's range, or two widths that differ by more than 5% on a term
+       that carries NF or match, fail the bench. M1 is fitted in the form that the run's netlist
+       has: one instance per finger on the extracted core, one instance with ng fingers on the
+       schematic.
+     - Model bench at every corner (fit_width_disagreement): on the extracted core the two widths
+       are copies of one finger and agree to 0.012%; on the schematic at tt they differ by 0.9%.
+       tests/test_model.py: two widths 20% apart, too few bias points and a rough term fail, and
+       M1 alone from the fit matches ngspice's NF within 0.007 dB for source inductors of 0 to
+       20 nH.
+   * - DR18
+     - A model with the cascode as a gain block leaves out about 0.3 pF at g1 (Miller through
+       Cgd, the idle wake leg, the power-down pull, Cdc's bottom plate, wiring), the omission that
+       made the sweep of M1 alone pick 0.4 pF of Cp and lose 0.6 dB on transistors.
+     - Breaks model_nf; skews cp_benefit
+     - The block run drives the extracted core with its coils, tank, buffer and mixer gate at
+       g_in and with a test current at d2. The rest of g1 follows by KCL with M1's fitted
+       admittances, the cascode becomes a two-port between d1 and d2, and each group of noise
+       sources is referred to where it enters (a current at g1, M2's current from d1 to d2, a
+       current into d2, a voltage at rfout). Wiring capacitance among g_in, g1, s1 and d1 is read
+       from the run's netlist. The no-Cp arm keeps the same load.
+     - Row model_nf at every corner, whole sign-off run: 0.002 (ff_hot) to 0.044 dB (ss_hot). At
+       tt the rest of g1 is 198 fF with 0.25 mS, and the model's F - 1 by group agrees with the
+       noise bench's within 0.005 in every group (coils 0.266 against 0.265, M1 0.193 against
+       0.189, tank 0.142 against 0.141, M2 with buffer and mixer 0.191 against 0.191, the rest of
+       g1 0.050 against Rb and other 0.047).
+   * - DR19
+     - "Take whichever optimum the transistors confirm" could remove Cp, which the specification
+       requires in the input stage, and a change of M1 after drawing reopens the layout.
+     - Breaks the specification; scope
+     - Cp stays. Among designs with Cp, the transistors confirmed 80 fingers with 75 fF
+       (2.63 dB against 2.70 dB for the drawn 0.12 pF at tt, ``make optima`` before the change),
+       so M1 and its common-centroid mirror keep their layout, Cp was redrawn 7 um square and Lg
+       and Ls were re-set to 5.51 and 1.95 nH. DRC, LVS, extraction and every extracted row were
+       rerun.
+     - ``signoff run signoff/lna_core.toml``: DRC, LVS, extraction and core_bias pass (1.92 to
+       2.05 mA). ``signoff run signoff/lna.toml``: every row met on the extracted core; the
+       stretch row cp_benefit stays unmet with its best figure.
 
 Noise breakdown at tt
 ---------------------
 
 The noise bench prints the F - 1 share of each group of devices at 2.44 GHz. The first column is
-from the whole ``signoff run signoff/lna.toml`` on the extracted core (NF 2.70 dB), the second
-from ``signoff sim signoff/lna.toml noise --corner tt --samples 0`` on the schematic of the
-present design before the layout existed (NF 2.50 dB).
+from the whole ``signoff run signoff/lna.toml`` on the extracted core (NF 2.63 dB), the second
+from ``signoff sim signoff/lna.toml noise --corner tt --samples 0`` on the schematic before the
+layout existed and before Cp was cut to 75 fF (NF 2.50 dB).
 
 .. list-table::
    :header-rows: 1
@@ -178,39 +244,39 @@ present design before the layout existed (NF 2.50 dB).
      - F - 1, schematic
      - Budget
    * - Lg and Ls coils
-     - 0.271
+     - 0.265
      - 0.276
      - 0.30
    * - Rb
-     - 0.024
+     - 0.022
      - 0.027
      - 0.03
    * - M1
-     - 0.216
+     - 0.189
      - 0.193
      - 0.40
    * - Tank (Rq and Ld)
-     - 0.134
+     - 0.141
      - 0.121
      - 0.06
    * - M2, buffer and mixer gate
-     - 0.190
+     - 0.191
      - 0.146
      - 0.05
    * - Other (MIM series resistance, bias, switches, wake leg)
-     - 0.027
+     - 0.025
      - 0.015
      -
    * - Total
-     - 0.862
+     - 0.833
      - 0.778
      - 0.84
 
-The extracted total is 0.02 over the budget's total, and the tank and the stages after it take
-two to four times their lines. The drawn core puts about 130 fF on d1 (M1's interleaved s1 and d1
-straps and the d1 to d2 overlap) and 115 fF on g1, which lowers the gain from rfin to d2 and lets
-M2 and the later stages count for more. The specification's limit of 4.0 dB still holds with
-0.84 dB to spare at ss_hot.
+The extracted total is within the budget's total, but the tank and the stages after it take two
+to four times their lines, and M1 and the coils less than theirs. The drawn core puts about
+130 fF on d1 (M1's interleaved s1 and d1 straps and the d1 to d2 overlap) and 115 fF on g1,
+which lowers the gain from rfin to d2 and lets M2 and the later stages count for more. The
+specification's limit of 4.0 dB holds with 0.91 dB to spare at ff_hot, the worst corner.
 
 Wake runs at ss_cold
 --------------------

@@ -314,7 +314,7 @@ set swr_w 64;  set swr_l 0.13; set swr_ng 16
 # resistor and capacitors
 set rb_w 1;    set rb_l 5
 set cdc_w 63;  set cdc_l 63
-set cp_w 9;    set cp_l 9
+set cp_w 7;    set cp_l 7
 set cvb_w 7;   set cvb_l 7
 set cvc_w 37;  set cvc_l 37
 set ck_w 32;   set ck_l 32

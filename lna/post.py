@@ -75,6 +75,10 @@ def read_raw(path):
     if len(words) != points * (count + 1):
         raise PostError(f"{path}: {len(words)} words of data where {points} points of {count} variables "
                              f"need {points * (count + 1)}; the file is cut short or garbled")
+
+    # A file cut inside its last number still has every word, so only the newline shows the cut.
+    if not body.endswith("\n"):
+        raise PostError(f"{path}: no newline after the last number; the file is cut short")
     rows = np.array(words, dtype=object).reshape(points, count + 1)
     if any(index != str(point) for point, index in enumerate(rows[:, 0])):
         raise PostError(f"{path}: point numbers out of order; the file is garbled")

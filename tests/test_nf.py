@@ -95,6 +95,13 @@ def test_file_cut_at_a_line_end_fails(pads, tmp_path):
     assert_refused(tmp_path, "cut short")
 
 
+def test_file_cut_inside_the_last_number_fails(pads, tmp_path):
+    copy_run(pads[6], tmp_path)
+    text = (tmp_path / nf.NOISE_FILE).read_text().rstrip("\n")
+    (tmp_path / nf.NOISE_FILE).write_text(text[:-4])
+    assert_refused(tmp_path, "cut short")
+
+
 def test_garbled_number_fails(pads, tmp_path):
     copy_run(pads[6], tmp_path)
     text = (tmp_path / nf.AC_FILE).read_text()

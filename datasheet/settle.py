@@ -1,0 +1,81 @@
+"""Tone gain settling after the last rising en, for the datasheet's runs outside the nominal sequence.
+
+    python -m datasheet.settle RAW_FILE    (a post: reads RAW_FILE in $SIGNOFF_DIR)
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from lna import wake
+from lna.post import report
+
+
+def edges(time, signal, level, rising):
+    """Every crossing of the level in the given sense."""
+    found, after = [], -np.inf
+    while (at := wake.crossing(time, signal, level, rising, after)) is not None:
+        found.append(at)
+
+        # crossing() looks at the sample after each edge, so the next search starts from that sample
+        after = time[np.searchsorted(time, at)]
+    return found
+
+
+def measure(time, data, vdd):
+    """The wake bench's figures after the last rising en, which need no wake pulse.
+
+    The record is cut at the fall of en before that enable, so gain that settled after an
+    earlier enable does not count.
+    """
+    en = data["v(en)"]
+    rises = edges(time, en, vdd / 2, rising=True)
+    if not rises:
+        raise wake.WakeDataError("en never rises through vdd/2")
+    enable = rises[-1]
+    if time[-1] - enable < wake.AFTER_ENABLE_NS * 1e-9:
+        raise wake.WakeDataError(f"the record ends {(time[-1] - enable) * 1e9:.0f} ns after the last enable, "
+                                 f"short of {wake.AFTER_ENABLE_NS:.0f} ns")
+    falls = [at for at in edges(time, en, vdd / 2, rising=False) if at < enable]
+    kept = time >= falls[-1] if falls else np.ones(time.size, dtype=bool)
+    time, data = time[kept], {name: values[kept] for name, values in data.items()}
+
+    starts, gains, levels, span = wake.gain_track(time, data["v(rfin)"], data["v(rfout)"])
+    last = starts >= time[-1] - wake.FINAL_NS * 1e-9 - span
+    final = np.median(gains[last])
+    outside = np.flatnonzero(np.abs(gains - final) > wake.SETTLE_BAND_DB)
+    settled_at = starts[outside[-1]] + span if outside.size else starts[0]
+
+    final_level = np.mean(levels[last])
+    away = np.flatnonzero(np.abs(levels - final_level) > wake.DC_BAND_V)
+    level_at = starts[away[-1]] + span if away.size else starts[0]
+
+    vc = data["v(vc)"]
+    vc_final = np.mean(vc[time >= time[-1] - wake.FINAL_NS * 1e-9])
+    vc_away = np.flatnonzero((np.abs(vc - vc_final) > wake.DC_BAND_V) & (time > enable))
+    vc_at = time[vc_away[-1] + 1] if vc_away.size else enable
+
+    wake_high = np.any(data["v(wake)"][time > enable] > vdd / 2)
+    return {
+        "t_settle_ns": (settled_at - enable) * 1e9,
+        "t_dc_ns": (level_at - enable) * 1e9,
+        "gain_db": final,
+        "rfout_dc_v": final_level,
+        "t_vc_ns": (vc_at - enable) * 1e9,
+        "enables": len(rises),
+        "wake_pulse": int(wake_high),
+    }
+
+
+def figures_of_run(folder, name):
+    if "SIGNOFF_VDD" not in os.environ:
+        raise wake.WakeDataError("SIGNOFF_VDD is not set")
+    time, data = wake.read_record(folder / name)
+    return measure(time, data, float(os.environ["SIGNOFF_VDD"]))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: python -m datasheet.settle RAW_FILE")
+    report("datasheet.settle", lambda folder: figures_of_run(folder, sys.argv[1]))

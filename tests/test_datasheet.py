@@ -1,0 +1,206 @@
+import numpy as np
+import pytest
+from spice_runs import CASES, run_ngspice
+
+from datasheet import settle
+from lna import corners, datasheet, nf, wake
+from lna.post import PostError, read_raw
+
+ROWS = {
+    "nf": corners.Row("nf", "noise.nf_db", None, 4.0, "dB", (), 0, False, "extracted"),
+    "gain": corners.Row("gain", "noise.gain_db", 14.0, None, "dB", (), 0, False, "extracted"),
+    "gain_mismatch": corners.Row("gain_mismatch", "noise.gain_db", 14.0, None, "dB", (), 3, False, "extracted"),
+    "pd_current": corners.Row("pd_current", "pdown.idd_ua", None, 5.0, "uA", ("ff_hot",), 0, False, "extracted"),
+    "cp_benefit": corners.Row("cp_benefit", "model.cp_benefit_db", 0.3, None, "dB", ("tt",), 0, True, "model"),
+}
+VALUES = [
+    ("nf", "tt", 2.70), ("nf", "ss_hot", 3.16), ("nf", "ff_cold", 2.16),
+    ("gain", "tt", 19.37), ("gain", "ss_hot", 18.91), ("gain", "ss_cold", 20.04),
+    ("gain_mismatch", "tt sample 1", 19.36), ("gain_mismatch", "tt sample 2", 19.19),
+    ("gain_mismatch", "tt sample 3", 19.75),
+    ("pd_current", "ff_hot", 0.73),
+    ("cp_benefit", "tt", 0.41),
+]
+
+
+def records(order):
+    return [corners.Record(row, where, value, ROWS[row].unit, "schematic") for row, where, value in VALUES[::order]]
+
+
+def lines_by_row(order):
+    found = records(order)
+    lines = datasheet.result_lines(found, ROWS, corners.worst_of_corners(found, ROWS))
+    return {line.label: line for line in lines}
+
+
+# the results table
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_shows_tt_and_the_worst(order):
+    lines = lines_by_row(order)
+    nf_line, gain_line = lines["Noise figure at 2.44 GHz"], lines["Gain, rfin to mixer gate, 2.44 GHz"]
+    assert (nf_line.limit, nf_line.typical, nf_line.worst, nf_line.source) == (
+        "at most 4 dB", "2.70 dB", "3.16 dB (ss_hot)", "extracted core")
+    assert (gain_line.limit, gain_line.typical, gain_line.worst) == ("at least 14 dB", "19.37 dB", "18.91 dB (ss_hot)")
+    samples = lines["Gain, 3 mismatch samples"]
+    assert (samples.typical, samples.worst) == ("19.19 to 19.75 dB", "19.19 dB (tt sample 2)")
+    assert lines["Power-down current, bench bias off"].typical == "not run"
+    assert lines["Stretch: NF benefit of Cp (model)"].source == "model"
+    assert list(lines)[:2] == ["Noise figure at 2.44 GHz", "Gain, rfin to mixer gate, 2.44 GHz"]
+
+
+def test_table_takes_the_worst_it_is_given():
+    found = records(1)
+    worst = corners.worst_of_corners(found, ROWS)
+    worst["nf"] = corners.Worst("nf", 3.9, "ff_hot", "dB", "schematic", "max", 4.0)
+    line = datasheet.result_lines(found, ROWS, worst)[0]
+    assert (line.worst, line.source) == ("3.90 dB (ff_hot)", "schematic")
+
+
+def test_row_without_a_worst_fails():
+    found = records(1)
+    worst = corners.worst_of_corners(found, ROWS)
+    del worst["gain"]
+    with pytest.raises(PostError, match="row gain has no worst value"):
+        datasheet.result_lines(found, ROWS, worst)
+
+
+def test_readme_table_is_replaced_between_the_markers_alone():
+    start, end = datasheet.MARKERS
+    text = f"# title\n\nbefore\n{start}\n| old |\n{end}\nafter\n"
+    new = datasheet.replace_results(text, "| new |\n")
+    assert new == f"# title\n\nbefore\n{start}\n\n| new |\n\n{end}\nafter\n"
+    assert datasheet.replace_results(new, "| new |\n") == new
+    with pytest.raises(PostError, match="markers"):
+        datasheet.replace_results(text.replace(end, ""), "| new |\n")
+
+
+# NF against frequency, on matched pads at 290 K
+
+@pytest.fixture(scope="module")
+def pads(tmp_path_factory):
+    return {loss: run_ngspice(CASES / f"pad_{loss}db.sp", tmp_path_factory.mktemp(f"pad_{loss}db")) for loss in (6, 3)}
+
+
+@pytest.mark.parametrize("loss", [6, 3])
+def test_pad_reads_its_loss_at_every_frequency(pads, loss):
+    ac, noise = (read_raw(pads[loss] / name) for name in (nf.AC_FILE, nf.NOISE_FILE))
+    frequency, nf_db, gain_db = datasheet.nf_against_frequency(ac, noise)
+    assert frequency.size == 46 and abs(frequency[0] - 2.0e9) < 1 and abs(frequency[-1] - 2.9e9) < 1
+    assert np.all(np.abs(nf_db - loss) < 0.05)
+    assert np.all(np.abs(gain_db + loss) < 0.05)
+
+
+# settling after the last enable
+
+TONE = wake.TONE_HZ
+
+
+def record(enables, settles, wake_pulse=True, vdd=1.2, end_after=1.0e-6):
+    """en high from each enable for 500 ns; the gain is 20 dB from enable + settle until en falls."""
+    time = np.arange(0, enables[-1] + end_after, 1 / (16 * TONE))
+    en, gain = np.zeros_like(time), np.full_like(time, 1e-3)
+    awake = np.zeros_like(time)
+    for index, (start, delay) in enumerate(zip(enables, settles)):
+        stop = enables[index + 1] - 200e-9 if index + 1 < len(enables) else np.inf
+        en[(time >= start) & (time < stop)] = vdd
+        gain[(time >= start + delay) & (time < stop)] = 10.0
+        if wake_pulse:
+            awake[(time >= start) & (time < start + 50e-9)] = vdd
+    vin = 1e-3 * np.sin(2 * np.pi * TONE * time)
+    data = {"v(rfin)": vin, "v(rfout)": 0.8 + gain * vin, "v(en)": en, "v(wake)": awake,
+            "i(vdd)": np.full_like(time, -1e-3), "v(vc)": np.where(en > 0, 0.9, 0.0)}
+    return time, data
+
+
+def test_settling_after_a_single_enable_without_wake():
+    time, data = record([20e-9], [60e-9], wake_pulse=False)
+    figures = settle.measure(time, data, 1.2)
+    assert 60 <= figures["t_settle_ns"] < 60 + 4
+    assert abs(figures["gain_db"] - 20) < 0.1
+    assert (figures["enables"], figures["wake_pulse"]) == (1, 0)
+
+
+@pytest.mark.parametrize("first, second", [(300e-9, 80e-9), (80e-9, 300e-9)])
+def test_settling_is_taken_after_the_second_enable(first, second):
+    time, data = record([20e-9, 720e-9], [first, second])
+    figures = settle.measure(time, data, 1.2)
+    assert second * 1e9 <= figures["t_settle_ns"] < second * 1e9 + 4
+    assert (figures["enables"], figures["wake_pulse"]) == (2, 1)
+
+
+def test_short_record_fails():
+    time, data = record([20e-9], [60e-9], end_after=500e-9)
+    with pytest.raises(PostError, match="short of"):
+        settle.measure(time, data, 1.2)
+
+
+# missing or garbled input
+
+def test_missing_run_files_fail(tmp_path):
+    (tmp_path / "run" / "spec").mkdir(parents=True)
+    (tmp_path / "extra").mkdir()
+    with pytest.raises(SystemExit, match="values.csv: no such file"):
+        datasheet.main([str(tmp_path / "run"), str(tmp_path / "extra")])
+    with pytest.raises(SystemExit, match="no such folder"):
+        datasheet.main([str(tmp_path / "run"), str(tmp_path / "missing")])
+
+
+def test_figures_must_be_printed_once_and_finite(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("nf_db = 2.70077\ngain_db = 19.371\n")
+    figures = datasheet.printed_figures(log)
+    assert figures == {"nf_db": 2.70077, "gain_db": 19.371}
+    with pytest.raises(PostError, match="no figure f1_m1"):
+        datasheet.figure(figures, "f1_m1", log)
+    log.write_text("nf_db = 2.7\nnf_db = 2.8\n")
+    with pytest.raises(PostError, match="printed twice"):
+        datasheet.printed_figures(log)
+    log.write_text("nf_db = nan\n")
+    with pytest.raises(PostError, match="not a finite number"):
+        datasheet.printed_figures(log)
+    with pytest.raises(PostError, match="no such file"):
+        datasheet.printed_figures(tmp_path / "run.log")
+
+
+def test_data_that_disagree_with_the_printed_figure_fail():
+    datasheet.agree(2.700771, 2.70077, "nf_db")
+    with pytest.raises(PostError, match="not of one run"):
+        datasheet.agree(2.7108, 2.70077, "nf_db")
+
+
+SWEEP = "fingers,cp_pf,lg_nh,ls_nh,nf_db,s11_db,gain_db,in_budget\n20,0.000,11.1658,1.3126,2.8952,-192.55,23.046,0\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    (SWEEP.split("\n")[0] + "\n", "no rows"),
+    (SWEEP[:-5], "cut short"),
+    (SWEEP.replace("2.8952", "2.89S2"), "unreadable number"),
+    (SWEEP.replace(",0\n", ",2\n"), "in_budget"),
+])
+def test_bad_sweep_fails(tmp_path, text, message):
+    (tmp_path / "sweep.csv").write_text(text)
+    with pytest.raises(PostError, match=message):
+        datasheet.read_sweep(tmp_path / "sweep.csv")
+
+
+OPTIMA = """| design | M1 fingers | Cp (pF) | Lg (nH) | Ls (nH) | model NF (dB) | transistor NF (dB) | gain (dB) | S11 at 2.44 GHz (dB) |
+|---|---|---|---|---|---|---|---|---|
+| built | 80 | 0.123 | 5.850 | 1.650 | 2.72 | 2.70 | 19.37 | -17.8 |
+| best without Cp | 90 | 0.000 | 5.462 | 1.852 | 2.60 | 2.63 | 19.19 | -51.5 |
+"""
+
+
+def test_optima_of_another_run_fail(tmp_path):
+    path = tmp_path / "optima.md"
+    path.write_text(OPTIMA)
+    text, rows = datasheet.read_optima(path, {"figures": {"model_nf_db": 2.7240}})
+    assert rows["best without Cp"][5] == 2.63
+    with pytest.raises(PostError, match="another run"):
+        datasheet.read_optima(path, {"figures": {"model_nf_db": 2.81}})
+    path.write_text(OPTIMA.replace("| built |", "| drawn |"))
+    with pytest.raises(PostError, match="built design"):
+        datasheet.read_optima(path, {"figures": {"model_nf_db": 2.7240}})
+    with pytest.raises(PostError, match="no such file"):
+        datasheet.read_optima(tmp_path / "missing.md", {"figures": {"model_nf_db": 2.7240}})

@@ -6,7 +6,15 @@ Each entry is a failure met while the first-cut transistors were brought up, wit
 
 **Cp from the sweep of M1 alone was too large.** The sweep (benches/pcsnim_sweep.sp) asked for about 0.4 pF at 80 fingers. In the whole LNA that gave an NF of 3.1 dB and only 19 dB of gain to d2. The sweep drives an ideal drain, so it misses about 0.3 pF that the whole circuit already hangs on g1 (Miller capacitance through the cascode and the idle wake leg). Cp was cut to 0.12 pF.
 
-**Cp's benefit is not shown yet (open).** Scratch decks of the whole LNA at tt (schematic, not kept in the repository) gave 2.38 dB of NF for 96 fingers without Cp inside the 7.5 nH coil budget, against 2.48 dB for the chosen 80 fingers with Cp. The idle wake leg and the cascode's Miller capacitance already act as part of Cp at g1, so the explicit Cp buys less than the sweep of M1 alone predicts. The model's width and Cp sweep (row cp_benefit) is to settle the choice, and until then Cp stays in the circuit.
+**Cp buys nothing at 2 mA on this kit (stretch row cp_benefit, out of reach).** Three recorded attempts:
+
+1. Scratch decks of the whole LNA at tt (schematic, not kept in the repository) gave 2.38 dB of NF for 96 fingers without Cp inside the 7.5 nH coil budget, against 2.48 dB for 80 fingers with 0.12 pF of Cp.
+2. The model bench's sweep (lna/model.py, extracted core at tt, 20 to 150 fingers, Cp 0 to 0.8 pF in 25 fF steps, Lg and Ls matched at each point, same load on g1 in both arms) put the best NF without Cp 0.02 to 0.05 dB below the best with Cp, in every run since the model was built. NF rises with Cp at every width.
+3. Whole-LNA transistor runs at tt at the sweep's optima (`make optima`, extracted core with M1, MB and Cp edited in its netlist) read the same 2.63 dB for the best design without Cp (90 fingers) and for the best with Cp (80 fingers, 75 fF).
+
+The load that g1 already carries, about 0.2 pF of Miller capacitance through Cgd, the idle wake leg, the power-down pull and wiring, does the job that Cp does in the method's derivation, so the explicit Cp only adds to it. Cp stays, because the specification builds the input stage with it, at the least value that holds the coil budget at the drawn width. The current figures are in the datasheet.
+
+**Cp was cut again, from 0.12 to 0.075 pF.** At the drawn 80 fingers the model's sweep found 0.075 pF with Lg 5.51 nH and Ls 1.95 nH better than the 0.12 pF with 5.85 and 1.65 nH, and the transistors agreed: 2.63 against 2.70 dB at tt on the extracted core (`make optima` before the change). Cp was redrawn 7 um square and the coils re-set.
 
 **M1 ran 5% below 2.0 mA.** The 3.3 ohm series resistance of Ls degenerates M1 at DC, which the mirror does not see. N was raised from 38 to 40.
 
@@ -31,6 +39,16 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 **A kick on g1 at the end of the pulse.** MR's switch opens before the PMOS mirror turns off, which puts a +35 mV spike on g1 at ss_cold and leaves +7 mV 10 ns after a 100 ns pulse. A larger wake_b inverter and pg pull-up helped little. Rb removes the rest, and the 100 ns wake row at ss_cold settles within 105 ns over 20 mismatch samples.
 
 **The idle wake leg added noise.** A 1 um pg pull-up left the PMOS mirror gate soft, and its noise reached g1 through MPo's Cgd (0.006 of F-1). The pull-up was widened. The whole leg now adds about 0.009 of F-1.
+
+## Model
+
+**The block after M1 took only a current.** The first cut fitted the cascode, tank, buffer and mixer gate as one transimpedance from the current into the cascode, with all their noise referred to that current, from a block run with g_in driven by an ideal source. On the schematic at tt the model read 0.15 dB under the transistors. The transistors' tank noise at the output was 0.8 of the block run's, because the cascode's output admittance follows the impedance at d1, and that depends on how M1's gate is terminated. M2's own noise was 0.37 of the tank's in the block run and 1.5 times it in the LNA. The block is now a two-port between d1 and d2, fitted from two drives of the block run (at g_in, and a test current into d2), with the tank's noise as a current into d2, M2's as a current from d1 to d2, and the buffer's and mixer's as a voltage at rfout.
+
+**M1's source was its reference.** The first fits held source and bulk together, so the model had neither body effect nor the source junction, both of which act at s1 above Ls. With the two-port block the schematic error was still 0.11 dB. The fits now drive gate, drain and source in turn with the bulk as reference, and the error fell to 0.02 dB (schematic, tt).
+
+**Extraction writes M1 as one instance per finger.** Fitted as one instance of 80 fingers, M1 had about 23 fF (18%) less gate-drain capacitance than the 80 single-finger instances of the extracted core, and the model read 0.04 to 0.12 dB above the transistors over the corners. M1 is now fitted in the form that the run's netlist has, which brought the errors to 0.002 to 0.044 dB (model bench at the five corners, extracted core, before Cp was cut). In that form the 40 and 80 finger fits are copies of one finger and agree to 0.01%; the two-width comparison has weight only on the schematic, where M1 is one instance with ng fingers and the widths differ by 0.9% at equal density.
+
+**A sign in the first check of the correlation.** The test that compares M1 alone against ngspice with a source inductor first summed the correlated noise as w^H C w and missed by up to 0.06 dB; the model itself sums w C w^H. With the test corrected the two agree within 0.007 dB from 0 to 20 nH, and the conjugate correlation misses by 0.5 dB at 20 nH, which the test keeps as a check that it can tell.
 
 ## Load, buffer and mixer pair
 
