@@ -286,7 +286,8 @@ the reference current starting at enable, on the extracted core. The nominal lin
 whole ``signoff run signoff/lna.toml``, the 100 ns line is the project's wake_long_pulse row over
 20 fixed-seed mismatch samples in that run, and the others are one ``signoff sim
 signoff/lna.toml wake --corner ss_cold --samples 0`` each, with the ``--at`` setting in the first
-column.
+column. All of them are on the design with Cp at 75 fF; they read the same as before the change
+to within 0.1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -338,59 +339,60 @@ holds at every crossing, so nothing was mended and no crossing is kept as a row 
      - t_dc_ns
      - Power-down (uA)
    * - ss_cold: ss, 1.08 V, -40 C, wcs
-     - 1.954
-     - 2.11
-     - 20.04
-     - -18.0
-     - 15.5, 1.018
+     - 1.917
+     - 2.04
+     - 19.79
+     - -23.0
+     - 14.6, 1.018
      - 55.2
      - 61.8
      - 0.0001
    * - ff_hot_low: ff, 1.08 V, 85 C, bcs
-     - 2.048
-     - 3.19
-     - 18.56
-     - -16.5
-     - 17.1, 1.036
+     - 2.013
+     - 3.12
+     - 18.31
+     - -27.4
+     - 16.2, 1.036
      - 52.0
      - 22.5
      - 0.64
    * - ss_cold_bcs: ss, 1.08 V, -40 C, bcs
-     - 1.954
-     - 2.12
-     - 19.96
-     - -17.8
-     - 15.5, 1.028
+     - 1.917
+     - 2.08
+     - 19.58
+     - -26.3
+     - 14.7, 1.028
      - 51.9
      - 35.5
      - 0.0001
    * - ss_hot_bcs: ss, 1.08 V, 85 C, bcs
-     - 2.015
-     - 3.19
-     - 18.89
-     - -17.4
-     - 18.1, 1.036
+     - 1.981
+     - 3.13
+     - 18.56
+     - -25.8
+     - 17.2, 1.036
      - 51.9
      - 25.7
      - 0.016
    * - ff_hot_wcs: ff, 1.32 V, 85 C, wcs
-     - 2.083
-     - 3.13
-     - 19.07
-     - -17.3
-     - 16.7, 1.024
+     - 2.048
+     - 3.03
+     - 18.92
+     - -26.9
+     - 15.7, 1.024
      - 52.0
      - 38.9
      - 0.73
    * - ff_cold_wcs: ff, 1.32 V, -40 C, wcs
-     - 2.007
-     - 2.16
-     - 19.75
-     - -17.1
-     - 14.6, 1.018
+     - 1.970
+     - 2.08
+     - 19.56
+     - -23.3
+     - 13.8, 1.018
      - 52.0
      - 52.0
      - 0.006
 
-The worst NF at a crossing, 3.19 dB with slow transistors hot against fast passives, is 0.02 dB
-above the worst sign-off corner and 0.81 dB inside the specification's limit.
+The worst NF at a crossing, 3.13 dB with slow transistors hot against fast passives, is 0.04 dB
+above the worst sign-off corner and 0.87 dB inside the specification's limit. The table is from
+``make crossings`` after Cp was cut to 75 fF and the coils re-set.

@@ -160,6 +160,13 @@ In transistors the lowest NF of the optima is 2.63 dB (best without Cp), against
 built design with 80 fingers and 0.075 pF. Fingers added in these runs copy a drawn finger, so their
 wiring is not extracted.
 
+Cp buys nothing on this kit at 2 mA. The model's best NF without Cp is 2.62 dB and with Cp 2.64 dB,
+a benefit of -0.02 dB against the stretch row's 0.3 dB, and NF rises with Cp at every width. The
+rest of g1 (Rb, the idle wake leg, the power-down pull and wiring) is 198 fF at tt, and with M1's
+Miller capacitance it already does what Cp does in the method's derivation. Cp stays, because the
+specification builds the input stage with it, at the least value that keeps the coils within the
+budget at the drawn width, and the row cp_benefit stays unmet with the figure above.
+
 ## Outside the nominal sequence
 
 These runs are at tt with the extracted core, from datasheet/lna.toml in build/datasheet (`make
