@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from lna.post import PostError
+from lna.post import PostError, spice_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -144,15 +144,9 @@ def subcircuits_reached(deck, root=ROOT):
             return
         seen.add(path)
         try:
-            text = path.read_text().lower()
+            lines = spice_lines(path.read_text())
         except OSError:
             raise ValuesError(f"{path}: no such deck or include") from None
-        lines = []
-        for line in text.splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
         inside = None
         for line in lines:
             words = line.split()

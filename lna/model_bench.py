@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from lna import model, nf
-from lna.post import PostError, read_raw, report
+from lna.post import PostError, read_raw, report, subcircuit_words
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "model"
@@ -86,24 +86,7 @@ def printed(log, name):
 # --- the netlist and the design ---
 
 def core_lines(path):
-    text = Path(path).read_text().lower()
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    inside, found = False, []
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == CORE_CELL
-        elif words[0] == ".ends":
-            inside = False
-        elif inside:
-            found.append(words)
+    found = subcircuit_words(Path(path).read_text(), CORE_CELL)
     if not found:
         raise ModelBenchError(f"{path}: no subcircuit {CORE_CELL}")
     return found

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from lna.post import PostError, read_raw, report
+from lna.post import PostError, read_raw, report, subcircuit_words
 
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
@@ -72,22 +72,9 @@ def subcircuit_devices(path, cell):
         text = path.read_text()
     except OSError as error:
         raise NoiseDataError(f"{path}: cannot read the run's netlist ({error})") from None
-    lines = []
-    for line in text.lower().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    devices, inside = {}, False
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x"):
+    devices = {}
+    for words in subcircuit_words(text, cell):
+        if words[0].startswith("x"):
             nodes = [word for word in words[1:] if "=" not in word]
             devices[words[0]] = (nodes[-1], tuple(nodes[:-1]))
     if not devices:

@@ -94,6 +94,33 @@ def read_raw(path):
     return RawFile(path, plotname, names, types, values)
 
 
+def spice_lines(text):
+    """A SPICE file's lines in lower case, with '+' continuation lines joined to the line before."""
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit_words(text, cell):
+    """The words of each element line inside one subcircuit of a SPICE file, comments left out."""
+    found, inside = [], False
+    for line in spice_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0] == ".ends":
+            inside = False
+        elif inside:
+            found.append(words)
+    return found
+
+
 def report(program, compute):
     """Print compute(run folder) as 'name = value' lines, or exit non-zero with the reason."""
     try:
