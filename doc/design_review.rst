@@ -189,8 +189,8 @@ schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
      - A model check that fails by construction, or hides an error
      - M1's per-um terms (its Y-matrix with the bulk as reference, gd0, and the gate and drain
        noise with their correlation) are fitted as cubics in ln(density) over 2.5 to 30 uA/um
-       at 40 and 80 fingers, and the two fits are compared at equal density. A fit that leaves
-       more than 2% of its term's range, or two widths that differ by more than 5% on a term
+       at 40 and 80 fingers, and the two fits are compared at equal density. A fit that misses
+       a point by more than 2% of the term's largest value, or two widths that differ by more than 5% on a term
        that carries NF or match, fail the bench. M1 is fitted in the form that the run's netlist
        has: one instance per finger on the extracted core, one instance with ng fingers on the
        schematic.

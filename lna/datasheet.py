@@ -1,7 +1,4 @@
-"""doc/datasheet.md, its plots and the README's results table, from a sign-off run and the datasheet's runs.
-
-    python -m lna.datasheet SIGNOFF_RUN EXTRA_RUNS
-"""
+"""doc/datasheet.md, its plots and the README's results table, from a sign-off run and the datasheet's runs."""
 
 import csv
 import io

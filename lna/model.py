@@ -1,10 +1,4 @@
-"""Two-port model of the LNA at 2.44 GHz.
-
-M1 comes from per-width terms fitted against current density, the input network (source, Lg,
-Cdc, Cp, Ls) is written out element by element, and the cascode, tank, buffer and mixer gate are
-one gain-and-noise block fitted from a block run. Everything is solved by nodal analysis at one
-frequency, with each noise source stamped as a current.
-"""
+"""Two-port model of the LNA at 2.44 GHz, solved by nodal analysis with every noise source as a current."""
 
 import math
 from dataclasses import dataclass
@@ -152,7 +146,7 @@ class WidthFit:
             scale = np.max(np.abs(values))
             residual = np.max(np.abs(polynomial(np.log(density)) - values)) / scale if scale else 0.0
             if not np.isfinite(residual) or residual > FIT_RESIDUAL:
-                raise ModelError(f"{fingers} fingers: the fit of {name} per um leaves {residual:.1%} of its range "
+                raise ModelError(f"{fingers} fingers: the fit of {name} per um misses by {residual:.1%} of its largest value "
                                  f"(bound {FIT_RESIDUAL:.0%}); the fit failed")
             polynomials[name] = polynomial
         return cls(fingers, density, per_um, polynomials)

@@ -1,8 +1,4 @@
-"""The model bench: block runs, M1's fits, the transistor reference, and the width and Cp sweep.
-
-Run by signoff as a command, once per corner, from the project root. Every simulation includes
-$SIGNOFF_HEADER, and the block and reference runs include $SIGNOFF_NETLIST.
-"""
+"""The model bench: block runs, M1's fits, the transistor reference, and the width and Cp sweep."""
 
 import csv
 import json

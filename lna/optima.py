@@ -1,12 +1,4 @@
-"""Whole-LNA transistor runs at tt for the designs of the model's width and Cp sweep.
-
-Takes the netlist, header and sweep of one model bench run at tt, edits the netlist for each
-design (M1's fingers, MB at M1's current density, Cp's sides), sets Lg and Ls, and runs the
-model bench's transistor reference on it. Added or removed M1 fingers copy the most common
-finger of the netlist, so on an extracted netlist their wiring is not extracted.
-
-    python -m lna.optima RUN_FOLDER SPICE_INIT_FOLDER OUT_FOLDER
-"""
+"""Whole-LNA transistor runs at tt for the optima of the model's width and Cp sweep."""
 
 import json
 import math
@@ -56,6 +48,8 @@ def run(run_folder, spice_init, out, name, fingers, cp, lg, ls):
     wanted = fingers // per_instance
     if wanted * per_instance != fingers:
         raise PostError(f"{fingers} fingers is not a whole number of M1's {per_instance}-finger instances")
+    # Added fingers copy the most common M1 line, so on an extracted netlist their wiring is
+    # not extracted; the datasheet says so beside the table.
     finger = max((lines[index] for index in m1), key=[lines[index] for index in m1].count)
     kept = m1[:wanted]
     extra = [re.sub(r"^(\S+)", rf"\1_extra{copy}", finger) for copy in range(max(0, wanted - len(m1)))]
