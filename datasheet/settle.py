@@ -41,31 +41,10 @@ def measure(time, data, vdd):
     kept = time >= falls[-1] if falls else np.ones(time.size, dtype=bool)
     time, data = time[kept], {name: values[kept] for name, values in data.items()}
 
-    starts, gains, levels, span = wake.gain_track(time, data["v(rfin)"], data["v(rfout)"])
-    last = starts >= time[-1] - wake.FINAL_NS * 1e-9 - span
-    final = np.median(gains[last])
-    outside = np.flatnonzero(np.abs(gains - final) > wake.SETTLE_BAND_DB)
-    settled_at = starts[outside[-1]] + span if outside.size else starts[0]
-
-    final_level = np.mean(levels[last])
-    away = np.flatnonzero(np.abs(levels - final_level) > wake.DC_BAND_V)
-    level_at = starts[away[-1]] + span if away.size else starts[0]
-
-    vc = data["v(vc)"]
-    vc_final = np.mean(vc[time >= time[-1] - wake.FINAL_NS * 1e-9])
-    vc_away = np.flatnonzero((np.abs(vc - vc_final) > wake.DC_BAND_V) & (time > enable))
-    vc_at = time[vc_away[-1] + 1] if vc_away.size else enable
-
+    figures = wake.settling(time, data, enable)
+    del figures["vc_v"]
     wake_high = np.any(data["v(wake)"][time > enable] > vdd / 2)
-    return {
-        "t_settle_ns": (settled_at - enable) * 1e9,
-        "t_dc_ns": (level_at - enable) * 1e9,
-        "gain_db": final,
-        "rfout_dc_v": final_level,
-        "t_vc_ns": (vc_at - enable) * 1e9,
-        "enables": len(rises),
-        "wake_pulse": int(wake_high),
-    }
+    return figures | {"enables": len(rises), "wake_pulse": int(wake_high)}
 
 
 def figures_of_run(folder, name):

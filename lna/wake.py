@@ -78,6 +78,16 @@ def measure(time, data, vdd):
     if wake_end is None:
         raise WakeDataError("wake never falls after enable")
 
+    current = -data["i(vdd)"]
+    late = time >= time[-1] - FINAL_NS * 1e-9
+    return settling(time, data, enable) | {
+        "p_mw": vdd * np.mean(current[late]) * 1e3,
+        "wake_pulse_ns": (wake_end - enable) * 1e9,
+    }
+
+
+def settling(time, data, enable):
+    """Tone gain, the mixer gate's DC level and vc against their final values, after enable."""
     starts, gains, levels, span = gain_track(time, data["v(rfin)"], data["v(rfout)"])
     last = starts >= time[-1] - FINAL_NS * 1e-9 - span
     final = np.median(gains[last])
@@ -95,8 +105,6 @@ def measure(time, data, vdd):
     vc_away = np.flatnonzero((np.abs(vc - vc_final) > DC_BAND_V) & (time > enable))
     vc_at = time[vc_away[-1] + 1] if vc_away.size else enable
 
-    current = -data["i(vdd)"]
-    late = time >= time[-1] - FINAL_NS * 1e-9
     return {
         "t_settle_ns": (settled_at - enable) * 1e9,
         "t_dc_ns": (level_at - enable) * 1e9,
@@ -104,8 +112,6 @@ def measure(time, data, vdd):
         "rfout_dc_v": final_level,
         "t_vc_ns": (vc_at - enable) * 1e9,
         "vc_v": vc_final,
-        "p_mw": vdd * np.mean(current[late]) * 1e3,
-        "wake_pulse_ns": (wake_end - enable) * 1e9,
     }
 
 
