@@ -18,23 +18,29 @@ $(VENV)/.installed:
 	$(VENV)/bin/pip install --quiet $(PACKAGES)
 	touch $@
 
-# lna_core's GDS from its Magic script, with the rhigh layers that Magic leaves out.
+# Each block's GDS from its Magic script, with the resistor layers that Magic leaves out.
 # Magic exits 0 when its script fails, so the old GDS goes first.
-GDS := build/layout/lna_core.gds
+DRAWN := lna_core lna_load lna_buffer
+GDS := $(DRAWN:%=build/layout/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
 	rm -f $(GDS)
 	mkdir -p build/layout
-	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../layout/lna_core.tcl </dev/null
-	$(PYTHON_EXE) layout/fix_gds.py $(GDS)
+	for cell in $(DRAWN); do \
+		(cd build && $(MAGIC) ../layout/$$cell.tcl </dev/null) || exit 1; \
+		$(PYTHON_EXE) layout/fix_gds.py build/layout/$$cell.gds || exit 1; \
+	done
 
 # the two kit rules that the sign-off deck does not hold: LU.b and spacing beside wide lines
 kitrules: layout
-	$(PYTHON_EXE) layout/kitrules.py $(GDS)
+	for gds in $(GDS); do $(PYTHON_EXE) layout/kitrules.py $$gds || exit 1; done
 
-# the README's picture of the drawn core
+# the README's pictures of the drawn blocks
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/lna_core_layout.png
+	for cell in $(DRAWN); do \
+		$(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR stop the job
 signoff: venv layout

@@ -6,7 +6,7 @@
 xm3 vdd d2 src vss sg13_lv_nmos w=200u l=0.13u ng=40
 
 * current sink
-* 44 fingers of the 4 um MB unit, about 1.2 mA from the 50 uA reference.
+* 44 fingers of 4 um, 23 times MB's width, on VB: 1.46 mA at tt in the amplifier.
 xm4 src gate4 vss vss sg13_lv_nmos w=176u l=0.13u ng=44
 
 * sink gate filter
@@ -21,10 +21,4 @@ xcf gate4 vss cap_cmim w=32u l=32u
 * The bottom plate sits on the low-impedance side.
 xcc rfout src cap_cmim w=26u l=26u
 
-* wire loads
-xwd2 d2 vss cparasitic c=10f
-xwsrc src vss cparasitic c=10f
-xwout rfout vss cparasitic c=20f
-xwvbn vbn vss cparasitic c=10f
-xwg4 gate4 vss cparasitic c=5f
 .ends lna_buffer

@@ -1,4 +1,4 @@
-"""Adds nSD and EXTBlock to the rhigh resistors of a GDS written by Magic."""
+"""Adds the EXTBlock of rhigh and rppd resistors, and rhigh's nSD, to a GDS written by Magic."""
 
 import argparse
 import sys
@@ -11,8 +11,8 @@ NSD = (7, 0)
 EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
 
-# rhigh_code.py of the kit's PCells: Rhi_c around the body and the heads,
-# and EXTBlock as wide as SalBlock (Sal_c) beside the body.
+# rhigh_code.py and rppd_code.py of the kit's PCells: nSD and EXTBlock 0.18 um around
+# the body and the heads (Rhi_c, Rppd_b), and EXTBlock as wide as SalBlock (Sal_c) beside the body.
 NSD_OVER_UM = 0.18
 EXTBLOCK_BESIDE_UM = 0.2
 
@@ -21,7 +21,7 @@ def grown(box, dx, dy):
     return db.Box(box.left - dx, box.bottom - dy, box.right + dx, box.top + dy)
 
 
-def fix_cell(layout, cell):
+def fix_cell(layout, cell, with_nsd):
     polyres = db.Region(cell.shapes(layout.layer(*POLYRES)))
     gatpoly = db.Region(cell.shapes(layout.layer(*GATPOLY)))
     if polyres.is_empty():
@@ -56,7 +56,8 @@ def fix_cell(layout, cell):
             extblock.insert(grown(head.bbox(), over, over))
         bodies += 1
 
-    cell.shapes(layout.layer(*NSD)).insert(nsd.merged())
+    if with_nsd:
+        cell.shapes(layout.layer(*NSD)).insert(nsd.merged())
     cell.shapes(layout.layer(*EXTBLOCK)).insert(extblock.merged())
     return bodies
 
@@ -73,21 +74,27 @@ def main():
     layout = db.Layout()
     layout.read(str(arguments.gds))
 
-    fixed = 0
+    # rppd is p+ poly, so it takes EXTBlock alone
+    fixed = {"rhigh": 0, "rppd": 0}
     for cell in layout.each_cell():
-        if cell.name.startswith("rhigh"):
-            try:
-                fixed += fix_cell(layout, cell)
-            except ValueError as error:
-                print(f"fix_gds: {error}", file=sys.stderr)
-                return 1
+        kind = next((kind for kind in fixed if cell.name.startswith(kind)), None)
+        if kind is None:
+            continue
+        try:
+            fixed[kind] += fix_cell(layout, cell, with_nsd=kind == "rhigh")
+        except ValueError as error:
+            print(f"fix_gds: {error}", file=sys.stderr)
+            return 1
 
-    if fixed == 0:
-        print(f"fix_gds: no rhigh resistor in {arguments.gds}", file=sys.stderr)
+    if not any(fixed.values()):
+        print(f"fix_gds: no rhigh or rppd resistor in {arguments.gds}", file=sys.stderr)
         return 1
 
     layout.write(str(arguments.gds))
-    print(f"fix_gds: nSD and EXTBlock added to {fixed} rhigh resistor(s) in {arguments.gds}")
+    added = {"rhigh": "nSD and EXTBlock", "rppd": "EXTBlock"}
+    for kind, count in fixed.items():
+        if count:
+            print(f"fix_gds: {added[kind]} added to {count} {kind} resistor(s) in {arguments.gds}")
     return 0
 
 
