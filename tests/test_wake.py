@@ -16,7 +16,7 @@ DC_TAU = 40e-9
 VC_TAU = 5e-9
 
 
-def record(path, enable_rises=True, stop=1.05e-6, settle=TAU):
+def record(path, enable_rises=True, stop=0.75e-6, settle=TAU):
     time = np.arange(0, stop, 10e-12)
     on = time >= ENABLE
     en = np.where(on == enable_rises, VDD, 0.0)
@@ -69,7 +69,7 @@ def test_falling_enable_is_refused(tmp_path):
 
 
 def test_short_record_is_refused(tmp_path):
-    time, data = wake.read_record(record(tmp_path / "wake.raw", stop=0.5e-6))
+    time, data = wake.read_record(record(tmp_path / "wake.raw", stop=0.45e-6))
     with pytest.raises(wake.WakeDataError, match="short of"):
         wake.measure(time, data, VDD)
 
