@@ -66,11 +66,13 @@ optima: venv layout
 	signoff sim signoff/lna.toml model --corner tt --samples 0 --out build/optima/model
 	$(VENV)/bin/python -m lna.optima build/optima/model/spec/model/tt build/optima/model/spice build/optima/extracted
 
-# Runs outside the nominal enable sequence at tt (datasheet/lna.toml), then doc/datasheet.md,
-# its plots and the README's results table from the last `make signoff`; not part of CI.
+# Runs outside the nominal enable sequence (datasheet/lna.toml) at tt, with enable without the
+# wake pulse at ss_cold too, then doc/datasheet.md, its plots and the README's results table
+# from the last `make signoff`; not part of CI. Without the pulse the gain settles late, so that
+# record runs 1 us after enable.
 DATASHEET_SIM := signoff sim datasheet/lna.toml
 datasheet: venv layout
-	$(DATASHEET_SIM) enable_only --corner tt --samples 0 --at wake_on=0 --out build/datasheet/no_wake
+	$(DATASHEET_SIM) enable_only --corner tt,ss_cold --samples 0 --at wake_on=0 --at record=1u --out build/datasheet/no_wake
 	$(DATASHEET_SIM) retoggle --corner tt --samples 0 --out build/datasheet/retoggle
 	$(DATASHEET_SIM) pdown_bias --corner tt --samples 0 --at bias_on=1 --out build/datasheet/pdown_bias
 	$(VENV)/bin/python -m lna.datasheet build/signoff/lna build/datasheet

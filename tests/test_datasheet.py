@@ -1,3 +1,5 @@
+import string
+
 import numpy as np
 import pytest
 from spice_runs import CASES, run_ngspice
@@ -129,8 +131,16 @@ def test_settling_is_taken_after_the_second_enable(first, second):
     assert (figures["enables"], figures["wake_pulse"]) == (2, 1)
 
 
+def test_record_that_ends_before_the_gain_settles_fails():
+    time, data = record([20e-9], [60e-9])
+    datasheet.check_final_gain((time, data, 1.2), "settled")
+    data["v(rfout)"] = 0.8 + (data["v(rfout)"] - 0.8) * (1 + 0.2 * time / time[-1])
+    with pytest.raises(PostError, match="ramping: the gain still moves by \\+0.1"):
+        datasheet.check_final_gain((time, data, 1.2), "ramping")
+
+
 def test_short_record_fails():
-    time, data = record([20e-9], [60e-9], end_after=500e-9)
+    time, data = record([20e-9], [60e-9], end_after=0.5 * wake.AFTER_ENABLE_NS * 1e-9)
     with pytest.raises(PostError, match="short of"):
         settle.measure(time, data, 1.2)
 
@@ -204,3 +214,102 @@ def test_optima_of_another_run_fail(tmp_path):
         datasheet.read_optima(path, {"figures": {"model_nf_db": 2.7240}})
     with pytest.raises(PostError, match="no such file"):
         datasheet.read_optima(tmp_path / "missing.md", {"figures": {"model_nf_db": 2.7240}})
+
+
+# the template
+
+TEMPLATE = "# Wake\n\nThe gain settles after ${settle_ns} ns at ${corner}.\n\n${table}\n"
+
+
+def test_template_is_filled_and_its_prose_refilled():
+    corner = "tt" + " and ss_cold" * 12
+    values = {"settle_ns": "52.0", "corner": corner, "table": "| a | b |\n|---|---|"}
+    text = datasheet.wrapped(datasheet.fill(TEMPLATE, values))
+    head, prose, table = text.split("\n\n")
+    assert head == "# Wake"
+    assert prose.replace("\n", " ") == f"The gain settles after 52.0 ns at {corner}."
+    assert prose.count("\n") == 1 and max(len(line) for line in prose.split("\n")) <= 100
+    assert table == "| a | b |\n|---|---|\n"
+
+
+def test_placeholder_without_a_value_fails():
+    with pytest.raises(PostError, match="no value for the placeholder corner"):
+        datasheet.fill(TEMPLATE, {"settle_ns": "52.0", "table": ""})
+
+
+def test_value_without_a_placeholder_fails():
+    values = {"settle_ns": "52.0", "corner": "tt", "table": "", "gain_db": "19.06"}
+    with pytest.raises(PostError, match="no placeholder for the value gain_db"):
+        datasheet.fill(TEMPLATE, values)
+
+
+def test_template_takes_formatted_text_alone():
+    with pytest.raises(PostError, match="settle_ns are not formatted text"):
+        datasheet.fill(TEMPLATE, {"settle_ns": 52.0, "corner": "tt", "table": ""})
+    with pytest.raises(PostError, match="starts no placeholder"):
+        datasheet.fill(TEMPLATE + "costs $ 5\n", {"settle_ns": "52.0", "corner": "tt", "table": ""})
+
+
+def test_the_template_and_the_sections_agree():
+    text = datasheet.TEMPLATE.read_text()
+    names = set(string.Template(text).get_identifiers())
+    assert string.Template(text).is_valid()
+    assert {"run_name", "no_wake_table", "no_wake_verdict", "unbudgeted_table", "unbudgeted_fit"} <= names
+
+
+# the sweep's optima, within the coil budget and without it
+
+POINTS = [
+    # fingers, cp_pf, lg_nh, ls_nh, nf_db, in_budget
+    (80, 0.000, 5.60, 1.80, 2.640, 1),
+    (90, 0.000, 5.47, 1.86, 2.620, 1),
+    (120, 0.000, 6.10, 2.40, 2.580, 0),
+    (80, 0.075, 5.51, 1.95, 2.650, 1),
+    (60, 0.200, 5.00, 2.20, 2.700, 1),
+    (120, 0.025, 5.90, 2.30, 2.600, 0),
+]
+
+
+def sweep_of(points):
+    columns = list(zip(*points))
+    sweep = {name: np.array(column, dtype=float) for name, column in
+             zip(["fingers", "cp_pf", "lg_nh", "ls_nh", "nf_db", "in_budget"], columns)}
+    sweep["s11_db"], sweep["gain_db"] = np.full(len(points), -30.0), np.full(len(points), 19.0)
+    return sweep
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_optima_anywhere_and_within_the_budget(order):
+    sweep = sweep_of(POINTS[::order])
+    anywhere = datasheet.sweep_optima(sweep, within_budget=False)
+    budgeted = datasheet.sweep_optima(sweep, within_budget=True)
+    assert (anywhere["without_cp"]["fingers"], anywhere["without_cp"]["nf_db"]) == (120, 2.58)
+    assert anywhere["without_cp"]["in_budget"] == 0
+    assert (anywhere["with_cp"]["fingers"], anywhere["with_cp"]["cp_pf"]) == (120, 0.025)
+    assert (budgeted["without_cp"]["fingers"], budgeted["with_cp"]["cp_pf"]) == (90, 0.075)
+    finding = datasheet.budget_finding(budgeted, anywhere)
+    assert "needs Lg + Ls of 8.50 nH and does not fit within the 7.5 nH budget" in finding
+    assert "raises the best model NF without Cp by 0.04 dB" in finding
+
+
+def test_optimum_within_the_budget_needs_a_point_there():
+    sweep = sweep_of([point[:5] + (0,) for point in POINTS])
+    assert datasheet.sweep_optima(sweep, within_budget=False)["with_cp"]["nf_db"] == 2.6
+    with pytest.raises(PostError, match="no point with cp within the coil budget"):
+        datasheet.sweep_optima(sweep, within_budget=True)
+
+
+# the folders of the runs outside the nominal sequence
+
+def test_case_folder_takes_the_corner_with_its_setting(tmp_path):
+    bench = tmp_path / "no_wake" / "spec" / "enable_only"
+    for name in ("tt_wake_on_0.0", "ss_cold_wake_on_0.0"):
+        (bench / name).mkdir(parents=True)
+    case = datasheet.CASES["no_wake"]
+    assert datasheet.case_folder(tmp_path, case, "ss_cold")[1].name == "ss_cold_wake_on_0.0"
+    assert datasheet.case_folder(tmp_path, case, "tt")[1].name == "tt_wake_on_0.0"
+    with pytest.raises(PostError, match="0 run folders where one at ff_hot"):
+        datasheet.case_folder(tmp_path, case, "ff_hot")
+    (bench / "tt").mkdir()
+    with pytest.raises(PostError, match="2 run folders where one at tt"):
+        datasheet.case_folder(tmp_path, case, "tt")
