@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 class PostError(Exception):
@@ -129,3 +130,73 @@ def report(program, compute):
         sys.exit(f"{program}: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def window_integral(time, signal, start, stop, frequency=0.0):
+    """The integral of signal * exp(-j 2 pi f t) over [start, stop], on the simulator's own time points.
+
+    A cubic spline through the points (uneven steps are fine) is integrated by four-point
+    Gauss-Legendre quadrature on every step, with the window's ends as extra nodes.
+    """
+    if not time[0] <= start < stop <= time[-1]:
+        raise PostError(f"the window {start * 1e9:.6g} to {stop * 1e9:.6g} ns lies outside the record "
+                        f"({time[0] * 1e9:.6g} to {time[-1] * 1e9:.6g} ns)")
+    if np.any(np.diff(time) <= 0):
+        raise PostError("time does not increase")
+    inside = np.flatnonzero((time > start) & (time < stop))
+    if inside.size < 4:
+        raise PostError(f"{inside.size} points between {start * 1e9:.6g} and {stop * 1e9:.6g} ns")
+    near = slice(max(inside[0] - 2, 0), min(inside[-1] + 3, time.size))
+    spline = CubicSpline(time[near], signal[near])
+    nodes = np.concatenate([[start], time[inside], [stop]])
+    step = np.diff(nodes)
+    abscissae, weights = np.polynomial.legendre.leggauss(4)
+    points = (nodes[:-1] + nodes[1:])[:, None] / 2 + step[:, None] / 2 * abscissae
+    return np.sum(step[:, None] / 2 * weights * spline(points) * np.exp(-2j * np.pi * frequency * points))
+
+
+def tone_phasor(time, signal, frequency, start, stop):
+    """Complex peak amplitude of one tone over a window of whole periods."""
+    periods = frequency * (stop - start)
+    if periods < 1 or abs(periods - round(periods)) > 1e-6 * periods:
+        raise PostError(f"{(stop - start) * 1e9:.6g} ns is not a whole number of periods of "
+                        f"{frequency / 1e9:.6g} GHz")
+    return 2 * window_integral(time, signal, start, stop, frequency) / (stop - start)
+
+
+def window_mean(time, signal, start, stop):
+    return window_integral(time, signal, start, stop).real / (stop - start)
+
+
+def decibels(amplitude):
+    return 20 * np.log10(max(abs(amplitude), 1e-30))
+
+
+def available_dbm(peak_volts, ohms=50.0):
+    """Available power of a source of this open-circuit peak amplitude, in dBm."""
+    return 10 * np.log10(max(abs(peak_volts), 1e-30) ** 2 / (8 * ohms) / 1e-3)
+
+
+# The tones move M1's mean current by well under 1% and vc by tens of uV at the linearity benches'
+# settled levels, while a start away from the operating point moves them by far more, so these
+# catch a failed operating point without tripping on rectification.
+START_VC_TOLERANCE_V = 2e-3
+START_LS_DROP_TOLERANCE = 0.02
+
+
+def check_start(time, vc, ls_drop, start, stop):
+    """vc and the DC drop across Ls at t = 0 against their means over a settled window.
+
+    A failed operating point silently becomes a transient one, so a bench that starts from the
+    enabled operating point compares its first point with where it settles.
+    """
+    vc_settled = window_mean(time, vc, start, stop)
+    drop_settled = window_mean(time, ls_drop, start, stop)
+    if abs(vc[0] - vc_settled) > START_VC_TOLERANCE_V:
+        raise PostError(f"vc starts at {vc[0]:.4f} V and settles at {vc_settled:.4f} V; "
+                        "the run did not start from the enabled operating point")
+    if abs(ls_drop[0] - drop_settled) > START_LS_DROP_TOLERANCE * abs(drop_settled):
+        raise PostError(f"the drop across Ls starts at {ls_drop[0] * 1e3:.3f} mV and settles at "
+                        f"{drop_settled * 1e3:.3f} mV; the run did not start from the enabled operating point")
+    return {"vc_start_v": float(vc[0]), "vc_settled_v": vc_settled,
+            "ls_drop_start_mv": float(ls_drop[0]) * 1e3, "ls_drop_settled_mv": drop_settled * 1e3}
