@@ -11,7 +11,7 @@ WINDOW_PERIODS = 8
 SETTLE_BAND_DB = 1.0
 DC_BAND_V = 0.010
 FINAL_NS = 100.0
-AFTER_ENABLE_NS = 480.0
+AFTER_ENABLE_NS = 400.0
 RAW_FILE = "wake.raw"
 COLUMNS = ("v(rfin)", "v(rfout)", "v(en)", "v(wake)", "i(vdd)", "v(vc)")
 

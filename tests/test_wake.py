@@ -69,7 +69,7 @@ def test_falling_enable_is_refused(tmp_path):
 
 
 def test_short_record_is_refused(tmp_path):
-    time, data = wake.read_record(record(tmp_path / "wake.raw", stop=0.45e-6))
+    time, data = wake.read_record(record(tmp_path / "wake.raw", stop=0.35e-6))
     with pytest.raises(wake.WakeDataError, match="short of"):
         wake.measure(time, data, VDD)
 
