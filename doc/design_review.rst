@@ -6,9 +6,12 @@ plan and the locked limits, and a second reading of the plan added one case late
 keeps each failing case, how the design answers it and the test or run that covers it. The
 figures in DR1 to DR9 are schematic simulations of the first-cut transistors, from ``signoff sim
 signoff/lna.toml BENCH --corner CORNER`` or the whole ``signoff run signoff/lna.toml``, made before
-the core was drawn and its mirror changed. From DR10 on each row names its run. "Extracted" there
-means lna_core from its layout (capacitance only) with the load, buffer and mixer pair as
-schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
+the core was drawn and its mirror changed. From DR10 on each row names its run. In DR10 to DR19
+"extracted" means lna_core from its layout (capacitance only) with the load, buffer and mixer pair
+as schematics, as the benches ran before the load and buffer were drawn. From DR20 on it means
+lna_core, lna_load and lna_buffer from their layouts with the mixer pair as a schematic, as every
+bench of ``signoff run signoff/lna.toml`` now simulates it, and "the sign-off run" is the
+``make check`` whose figures stand in the README.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +130,7 @@ schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
        through scikit-rf.
      - Requirement not met as written
      - K is ``Network.stability``; mu stays. Its minimum lies at 0.1 GHz, where the output is
-       AC-coupled and the amplifier nearly unilateral, so mu is 1/|S22| of that output.
+       AC-coupled and the amplifier nearly unilateral, so mu is 1/\|S22\| of that output.
      - Row rollett_k at every corner, extracted: 13.8 worst (ff_cold). The sparam tests check
        ``Network.stability`` on a matched pad and a hand-worked two-port, and the post's k_min
        against K computed in Z parameters.
@@ -227,12 +230,68 @@ schematics, as every bench of ``signoff run signoff/lna.toml`` now simulates it.
      - ``signoff run signoff/lna_core.toml``: DRC, LVS, extraction and core_bias pass (1.92 to
        2.05 mA). ``signoff run signoff/lna.toml``: every row met on the extracted core; the
        stretch row cp_benefit stays unmet with its best figure.
+   * - DR20
+     - Two tones at -25 dBm each reach the follower's swing limit at ss_cold, so a 2.7 to 3.3
+       slope gate between -35 and -25 dBm fails designs that meet the IIP3 row, while the IM3 of a
+       -45 dBm pair lies near the transient's numerical floor.
+     - Breaks the iip3 row
+     - Levels from the row's limit: -45 and -35 dBm per tone, 5 ps steps, single-bin DFTs on the
+       simulator's own points over whole 100 ns periods of the spacing, and a one-tone run at
+       -35 dBm whose 2.43 and 2.46 GHz bins must lie 20 dB under the IM3 at -45 dBm. The tones
+       start over 10 ns with a raised-cosine envelope and each window waits for g1 (80, 80 and
+       150 ns). The post refuses a slope outside 2.7 to 3.3 and a floor closer than 20 dB.
+     - Row iip3 at every corner in the sign-off run: -6.3 dBm (ss_cold) to +7.9 dBm (ff_hot),
+       slopes 3.01 to 3.29, the floor 25 dB (ff_hot) to 54 dB under the IM3 at -45 dBm.
+       tests/test_iip3.py: a cubic-plus-quintic record reads its closed-form IIP3 within 0.2 dB
+       with the tones in either order; a record with a 2:1 slope and one on its floor fail; a
+       missing or cut-short raw file fails.
+   * - DR21
+     - Fault rq_decimal_slip patches design/lna_load.spice, which is no longer simulated once the
+       load is drawn, and LVS does not compare resistor bodies, so the fault stops failing.
+     - Breaks CI
+     - The slip moved into layout/lna_load.tcl with ``build = "make layout"``. A circuit fault on a
+       part that stays a schematic, ld_decimal_slip (Ld written 0.6 nH in design/lna.spice), and
+       a layout fault on the buffer, rf_shorted_to_vbn (vbn's pad drawn across Rf in
+       layout/lna_buffer.tcl), were added.
+     - Faults check of the sign-off run: rq_decimal_slip fails row gain (7.2 to 9.4 dB over the
+       corners), ld_decimal_slip fails it (-10.7 to -9.5 dB), coil_ohms_per_nh fails model_nf
+       (0.89 to 1.28 dB). ``signoff run signoff/lna_buffer.toml``: rf_shorted_to_vbn is caught by
+       LVS (rhigh 0 in the layout, 1 in the schematic).
+   * - DR22
+     - The drawn blocks' rows as first planned cannot pass: the buffer's loss is about 2.7 dB since
+       Cc went to 1 pF, against the old 2.5 dB line, and Cd alone with 6 nH resonates near
+       3.3 GHz, not 2.44 GHz.
+     - Rows that fail at landing, or a repair that undoes DR13
+     - Buffer row: loss from d2 into the mixer pair at most 3.0 dB at every corner. Load row: the
+       resonance with an ideal 6 nH within 1% of the drawn design's own 3.318 GHz at tt, where a
+       20 fF slip moves it 2.5%. A project row on the tank bench: f0 within 2% of 2.44 GHz at tt
+       on the whole amplifier, with Cd re-centred on the drawn blocks (15.82 um square).
+     - ``signoff run signoff/lna_buffer.toml``: 2.54 dB (ss_cold) to 2.84 dB (ff_hot).
+       ``signoff run signoff/lna_load.toml``: 3.318 GHz at tt. Row tank_f0 in the sign-off run:
+       2.4407 GHz at tt.
+   * - DR23
+     - Magic's extraction has no inductor device and sees the kit's spiral as one conductor, so
+       LVS fails against a two-pin coil and a simulated extraction shorts Ld.
+     - Breaks the drawn coils
+     - The drawn coils get their own configuration with an extracted netlist of the project's,
+       the coil model between LA and LB with Magic's capacitance of the spiral.
+     - Not built yet: the coils are the specification's lumped models, and signoff/pending lists
+       the drawn coils under its key drawn-coil.
+   * - DR24
+     - A drawn coil's own 100 to 300 fF lands on g_in, s1 and d2 and pulls the tank and the input
+       match off centre, so one Cd cannot centre both the lumped and the drawn coils.
+     - Risk to the drawn-coil variant
+     - The drawn-coil amplifier becomes its own variant with a load cell re-centred on it and Lg
+       and Ls re-set; the sign-off of record keeps the lumped coils and its own Cd.
+     - Not built yet, with DR23 (signoff/pending, drawn-coil). The lumped-coil sign-off of record
+       keeps its tank centred: row tank_f0, 2.4407 GHz at tt.
 
 Noise breakdown at tt
 ---------------------
 
 The noise bench prints the F - 1 share of each group of devices at 2.44 GHz. The first column is
-from the whole ``signoff run signoff/lna.toml`` on the extracted core (NF 2.63 dB), the second
+from the sign-off run with the three drawn blocks extracted (NF 2.63 dB), which reads the same to
+the third decimal in every group as the earlier run with only the core drawn, the second
 from ``signoff sim signoff/lna.toml noise --corner tt --samples 0`` on the schematic before the
 layout existed and before Cp was cut to 75 fF (NF 2.50 dB).
 
@@ -282,12 +341,12 @@ Wake runs at ss_cold
 --------------------
 
 The wake bench at ss_cold (1.08 V, -40 C, slow passives) with the accepted pulse widths and with
-the reference current starting at enable, on the extracted core. The nominal line is from the
-whole ``signoff run signoff/lna.toml``, the 100 ns line is the project's wake_long_pulse row over
-20 fixed-seed mismatch samples in that run, and the others are one ``signoff sim
-signoff/lna.toml wake --corner ss_cold --samples 0`` each, with the ``--at`` setting in the first
-column. All of them are on the design with Cp at 75 fF; they read the same as before the change
-to within 0.1 ns.
+the reference current starting at enable. The nominal line is from the sign-off run with the three
+drawn blocks extracted, and the 100 ns line is the project's wake_long_pulse row over 20
+fixed-seed mismatch samples in that run. The others are one ``signoff sim signoff/lna.toml wake
+--corner ss_cold --samples 0`` each, with the ``--at`` setting in the first column, made with
+only the core drawn and 1 us records; they were not run again after the load and buffer were
+drawn, which moved the nominal t_dc_ns from 61.8 to 65.0 ns and t_settle_ns by less than 0.1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +357,7 @@ to within 0.1 ns.
      - t_vc_ns
    * - 50 ns pulse, iref before enable (nominal)
      - 55.2
-     - 61.8
+     - 65.0
      - 54.6
    * - 30 ns pulse (``--at wake_pulse=30n``)
      - 32.2
@@ -395,4 +454,5 @@ holds at every crossing, so nothing was mended and no crossing is kept as a row 
 
 The worst NF at a crossing, 3.13 dB with slow transistors hot against fast passives, is 0.04 dB
 above the worst sign-off corner and 0.87 dB inside the specification's limit. The table is from
-``make crossings`` after Cp was cut to 75 fF and the coils re-set.
+``make crossings`` after Cp was cut to 75 fF and the coils re-set, with only the core drawn; it
+was not run again after the load and buffer were drawn.

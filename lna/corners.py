@@ -105,8 +105,8 @@ def read_values(path):
 # configuration
 
 def load_configuration(config_path, root=ROOT):
-    """[[spec]], [[bench]] and [[cell]] entries of a configuration and every file it includes."""
-    tables = {"spec": [], "bench": [], "cell": []}
+    """[[spec]], [[bench]] and [[cell]] entries and [library] tables of a configuration and every file it includes."""
+    tables = {"spec": [], "bench": [], "cell": [], "library": []}
     read = set()
 
     def load(path, chain):
@@ -128,7 +128,8 @@ def load_configuration(config_path, root=ROOT):
         for name in [included] if isinstance(included, str) else included:
             load(Path(root) / name, chain + [path])
         for key, found in tables.items():
-            found += entries.get(key, [])
+            entry = entries.get(key, [])
+            found += [entry] if isinstance(entry, dict) else entry
 
     load(Path(config_path), [])
     return tables
@@ -181,14 +182,14 @@ def read_rows(config_path, root=ROOT):
     """{row name: Row} of a configuration and the files it includes, each with the source of its figure.
 
     The source is not in values.csv. Its netlist column says 'schematic' whenever any cell of the
-    bench is still a schematic, and every bench here holds one (the load, buffer and mixer pair are
-    never drawn), so the column reads 'schematic' whether or not the drawn core was extracted. We
-    take the source from the configuration instead:
+    bench is still a schematic, and every bench of the amplifier holds one (the mixer pair, the next
+    stage's input, is never drawn), so the column reads 'schematic' whether or not the drawn blocks
+    were extracted. We take the source from the configuration instead:
 
     - 'model': the figure belongs to the bench named model (the Python two-port model).
-    - 'extracted': the bench's deck reaches a cell that the configuration gives a layout (lna_core),
-      which `signoff run` extracts. The bench's other cells stay schematics, so this means an
-      extracted core, not an extracted amplifier.
+    - 'extracted': the bench's deck reaches a cell that the configuration gives a layout, in its
+      [[cell]] entry or through [library] layout for the library's cells, which `signoff run`
+      extracts. The bench's other cells stay schematics.
     - 'schematic': the bench's deck reaches no drawn cell.
 
     This holds for folders made by `signoff run`. A folder from `signoff sim --schematic` looks the
@@ -197,6 +198,9 @@ def read_rows(config_path, root=ROOT):
     tables = load_configuration(config_path, root)
     decks = {entry.get("name"): entry.get("deck") for entry in tables["bench"]}
     drawn = {entry["name"].lower() for entry in tables["cell"] if entry.get("layout") and "name" in entry}
+    for library in tables["library"]:
+        if library.get("layout"):
+            drawn |= {name.lower() for name in library.get("cells", [])}
 
     sources = {}
     for bench, deck in decks.items():

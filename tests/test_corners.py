@@ -130,6 +130,21 @@ def test_a_bench_without_the_drawn_cell_is_schematic(project):
     assert rows["nf"].source == "schematic"
 
 
+def test_a_library_layout_draws_its_cells(project):
+    text = CONFIG.replace('[[cell]]\nname = "core"\nlayout = "build/layout/core.gds"\n',
+                          '[library]\ncells = ["core"]\nlayout = "build/layout/{cell}.gds"\n')
+    (project / "signoff/amp.toml").write_text(text)
+    rows = corners.read_rows(project / "signoff/amp.toml", root=project)
+    assert (rows["nf"].source, rows["conversion"].source) == ("extracted", "schematic")
+    (project / "signoff/amp.toml").write_text(text.replace('layout = "build/layout/{cell}.gds"\n', ""))
+    assert corners.read_rows(project / "signoff/amp.toml", root=project)["nf"].source == "schematic"
+
+
+@pytest.mark.parametrize("name", ["signoff/lna_load.toml", "signoff/lna_buffer.toml"])
+def test_block_configurations_are_extracted(name):
+    assert {row.source for row in corners.read_rows(corners.ROOT / name).values()} == {"extracted"}
+
+
 def test_missing_include_fails(project):
     (project / "signoff/mixer.toml").unlink()
     with pytest.raises(PostError, match="no such configuration file"):

@@ -42,7 +42,7 @@ def test_table_shows_tt_and_the_worst(order):
     lines = lines_by_row(order)
     nf_line, gain_line = lines["Noise figure at 2.44 GHz"], lines["Gain, rfin to mixer gate, 2.44 GHz"]
     assert (nf_line.limit, nf_line.typical, nf_line.worst, nf_line.source) == (
-        "at most 4 dB", "2.70 dB", "3.16 dB (ss_hot)", "extracted core")
+        "at most 4 dB", "2.70 dB", "3.16 dB (ss_hot)", "extracted")
     assert (gain_line.limit, gain_line.typical, gain_line.worst) == ("at least 14 dB", "19.37 dB", "18.91 dB (ss_hot)")
     samples = lines["Gain, 3 mismatch samples"]
     assert (samples.typical, samples.worst) == ("19.19 to 19.75 dB", "19.19 dB (tt sample 2)")
@@ -313,3 +313,24 @@ def test_case_folder_takes_the_corner_with_its_setting(tmp_path):
     (bench / "tt").mkdir()
     with pytest.raises(PostError, match="2 run folders where one at tt"):
         datasheet.case_folder(tmp_path, case, "tt")
+
+
+# which netlists a run simulated
+
+def netlists(folder, extracted, schematic):
+    (folder / "netlists").mkdir(parents=True)
+    for cell in extracted:
+        (folder / "netlists" / f"{cell}.spice").write_text("* extracted\n")
+    for cell in schematic:
+        (folder / "netlists" / f"{cell}.schematic.spice").write_text("* schematic\n")
+    return folder
+
+
+def test_extracted_run_needs_every_drawn_block(tmp_path):
+    drawn = datasheet.DRAWN_CELLS
+    assert datasheet.extracted_blocks(netlists(tmp_path / "all", drawn, ["mixer_pair"])) is True
+    assert datasheet.extracted_blocks(netlists(tmp_path / "none", [], [*drawn, "mixer_pair"])) is False
+    with pytest.raises(datasheet.DatasheetError, match="lna_load"):
+        datasheet.extracted_blocks(netlists(tmp_path / "mixed", ["lna_core", "lna_buffer"], ["lna_load"]))
+    with pytest.raises(PostError, match="lna_buffer"):
+        datasheet.extracted_blocks(netlists(tmp_path / "missing", ["lna_core", "lna_load"], []))

@@ -91,3 +91,35 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 **First DRC run: M3.b, M3.e and V3.b.** Where a diode-connected device's gate and drain dropped to one track side by side, the two Metal3 drops merged into a wide line beside another net, and their Via3 cuts came closer than 0.22 um. The drops of such a device now share one x position. M2's gate drops came too close to the vc drops of the PMOS row above and were moved onto them. Via pads are 0.38 um, under the 0.39 um at which Metal2 to Metal5 count as wide.
 
 **Extraction cost 0.2 dB of NF.** On the extracted core NF at tt is 2.70 dB against 2.50 dB on the schematic with its wire-load estimates. d1 carries 133 fF of wiring, 70 fF of it to s1 from M1's interleaved straps, and g1 115 fF. M2's group went from 0.146 to 0.190 of F - 1 and the gain to the mixer gate fell by 0.5 dB. Narrower s1 and d1 straps (1.0 um wide, 1.2 um apart) cut d1 to s1 to 53 fF in a trial layout and were not taken, because NF holds 0.84 dB inside its limit at the worst corner. The tank moved down to 2.415 GHz and Cd was re-centred from 16.2 to 15.9 um square.
+
+## Layout of lna_load and lna_buffer
+
+**LVS refused the load for its wire loads.** The schematic still held the cparasitic estimate on d2, an ideal element that cannot be drawn. A drawn block's schematic now loses its wire loads, because the extraction carries the wiring.
+
+**The buffer's row failed with mixer_pair listed as a cell.** signoff asks for a layout of every cell of an analog configuration, and the mixer pair is the next stage's input, not part of this IP. The buffer bench includes design/mixer_pair.spice itself.
+
+**The Rq slip first shorted d2 to vdd.** With Rq at its minimum length of 0.5 um, the Metal5 stack at Rq's vdd head overlapped the d2 landing, so the fault turned into a short that LVS would have caught for another reason. vdd now runs on Metal3 to a via stack under Cd's bottom plate, which stays clear of d2 for any length of Rq.
+
+**The buffer fault could not be a misplaced Cc plate.** Landing Cc's bottom plate on d2 stops the layout script at its net check, so the build fails and the fault never reaches LVS. The buffer's fault is vbn's pad drawn as a plain rectangle up to the gate4 strap, which the net check does not see, and which shorts Rf. LVS reports the missing rhigh.
+
+**Cd re-centred on the drawn blocks.** With the load and buffer drawn, d2 carries 4.9 fF of wiring in the load and 16.0 fF in the buffer in place of the 25 fF of the two estimates, and the tank bench read 2.4339 GHz at tt with Cd at 15.9 um square. Cd was re-centred to 15.82 um square (2.4407 GHz, tank bench on the three drawn blocks at tt).
+
+## Linearity benches
+
+**The mixer gate's DC level leaked into the IM3 bins.** The 0.9 V at rfout put about -92 dBV into the 2.43 and 2.46 GHz bins, because the window's ends fell between time points. lna/post.py now interpolates the exact window ends and integrates whole periods of the spacing.
+
+**Straight-line integration leaked between bins.** On the simulator's uneven grid a trapezoid sum leaked -77 dBc into the neighbouring bins. The single-bin DFT now integrates a cubic spline through the points with 4-point Gauss-Legendre, which leaves -123 dBc.
+
+**Newton error showed as IM3.** With reltol 1e-4 about -132 dBV of error sat in the IM3 bins and the slope read 1.9 at tt, where the IM3 of the -45 dBm pair is near -127 dBV and at ff_hot -142 dBV. The bench runs with reltol 1e-6, vntol 1e-9 and abstol 1e-14.
+
+**The step control followed the envelope.** With the tight tolerances, the truncation-error control varied the step with the 10 MHz beat of the two tones and made false IM3 at -119 dBV. trtol 1000 holds every step at exactly 5 ps.
+
+**The tones kicked g1.** Tones that start at full amplitude shift g1, which returns through Rb and Cdc (43 ns at ff_hot, 89 ns at ss_cold) and puts sidebands on the tones: 20 ns after the start the one-tone floor sat at -113 dBV. The first cut waited 150, 150 and 250 ns before its three windows, 850 ns of 5 ps steps. A raised-cosine start over 10 ns took 17 dB off the floor at ff_hot and 26 dB at tt, so the waits are now 80, 80 and 150 ns.
+
+**P1dB read low from dB interpolation.** Interpolating the 1 dB point in dB against dBm read 0.27 dB low on the cubic test record. The post interpolates linear gain against linear power.
+
+**The compression step.** With the default error control a 20 ps step moved P1dB by 0.2 dB against 5 ps. Fixed steps of 10 ps agree with 5 ps within 0.01 dB, fixed steps of 20 ps read P1dB 0.07 dB high and the small-signal gain 0.17 dB low (ss_cold, before the load and buffer were drawn). The bench takes 20 ps and five steps (-40, -19, -16, -13 and -10 dBm) to keep its run time in check, and says so.
+
+**Runs hit signoff's time-out.** With eleven runs at once, four iip3 corners passed the default 30 minutes. Both linearity benches set 60 minutes.
+
+**Drawing the load and buffer moved the linearity.** Once lna_load and lna_buffer were extracted, the IM3 of the -45 dBm pair at tt rose from -145 to -127 dBV and P1dB at ss_cold fell from -16.4 to -17.9 dBm. The waits and g1's time constant were measured again on the drawn amplifier.

@@ -45,10 +45,13 @@ ${block_diagram}
 ## Results
 
 Every row of signoff/lna.toml and its includes, from `signoff run signoff/lna.toml` in
-${run_name}. The worst value is the one with the least margin to the limit over every corner and
-mismatch sample of the row (lna/corners.py). 'Extracted core' means lna_core's extracted netlist
-(capacitance only) with the load, buffer and mixer pair as schematics, and 'model' is the two-port
-model of lna/model.py. A row that the configuration does not run at tt says 'not run' there.
+${run_name}, and the two rows of the drawn load and buffer alone from `signoff run
+signoff/lna_load.toml` and `signoff run signoff/lna_buffer.toml` in the folders beside it. The
+worst value is the one with the least margin to the limit over every corner and mismatch sample of
+the row (lna/corners.py). 'Extracted' means lna_core, lna_load and lna_buffer from their layouts
+(capacitance only) with the mixer pair, the next stage's input, as a schematic, and 'model' is the
+two-port model of lna/model.py. A row that the configuration does not run at tt says 'not run'
+there.
 
 ${results_table}
 
@@ -77,6 +80,31 @@ sign of a loop.
 ${wake_corner}, ${kind}, run ${run_name}. The gain is within 1 dB of its final value after
 ${wake_settle_ns} ns and the DC level within 10 mV after ${wake_dc_ns} ns.*
 
+## Linearity
+
+The iip3 bench drives two tones at 2.440 and 2.450 GHz through 50 ohm from the enabled operating
+point, at -45 and -35 dBm of available power per tone, and takes the tones and the IM3 products at
+2.430 and 2.460 GHz at the mixer gate over whole 100 ns periods of the spacing. IIP3 comes from the
+lower level. The bench refuses its figure when IM3 does not rise 2.7 to 3.3 dB per dB of input or
+when a one-tone run at -35 dBm leaves less than 20 dB between its own floor in the IM3 bins and the
+IM3 at -45 dBm. The compression bench steps one 2.44 GHz tone from -40 to -10 dBm, each step held
+270 ns (three time constants of g1 at ss_cold), and interpolates the input power where the gain
+has fallen by 1 dB. Both run on the drawn amplifier in ${run_name} (${kind}). The worst IIP3 is
+${iip3_worst} at ${iip3_where} and the worst P1dB ${p1db_worst} at ${p1db_where}.
+
+${linearity_table}
+
+![linearity](linearity.png)
+
+*Tone and IM3 at the mixer gate against available input power at ${linearity_corners}, iip3 and
+compression benches, ${kind}, run ${run_name}. The dotted lines of slope 1 and 3 run from the lower
+two-tone level to the intercept (x), and the dashed lines mark P1dB.*
+
+With about 19 dB of voltage gain to the mixer gate, compression is set by the follower's swing,
+while M1 runs near the zero of its third-order transconductance, so IIP3 lies far above
+P1dB + 10 dB. The compression bench steps at 20 ps, which reads P1dB about 0.07 dB high and the
+small-signal gain about 0.17 dB low against 5 ps at ss_cold.
+
 ## Noise contributions at tt
 
 The noise bench's post (lna/nf.py) splits F - 1 at 2.44 GHz by device group, referred to a 290 K
@@ -99,7 +127,7 @@ ${model_table}
 model bench at tt, model, run ${run_name}. Crosses and open circles need Lg + Ls above the
 ${coil_budget} nH coil budget.*
 
-The model's optima and the built design, each run again in transistors on the extracted core with
+The model's optima and the built design, each run again in transistors on the extracted blocks with
 the coils set to match (lna/optima.py, ${optima_file}):
 
 ${optima_table}
@@ -129,7 +157,7 @@ only the optima within it in transistors.
 
 ## Outside the nominal sequence
 
-These runs are from datasheet/lna.toml in ${extra_name} (`make datasheet`) with the ${case_kind}.
+These runs are from datasheet/lna.toml in ${extra_name} (`make datasheet`), ${case_kind}.
 Their settling times are taken after the last rising en, with the wake bench's bands
 (datasheet/settle.py).
 
@@ -171,7 +199,7 @@ ${run_name}.
 - ngspice has no periodic noise analysis, so the noise figure is the small-signal noise of the
   enabled amplifier at its operating point, and nothing of the mixer's switching reaches it.
 - The mixer pair is a load on rfout (the next stage's input pair on its own supply), not a mixer.
-- The extracted core carries capacitance only: no wiring resistance and no inductance of the
+- The extracted blocks carry capacitance only: no wiring resistance and no inductance of the
   drawn lines.
 - The two-port model (lna/model.py) is fitted to transistor runs at each corner and is compared
   with the whole amplifier in transistors by the row model_nf; the width and Cp sweep is the
@@ -182,3 +210,13 @@ ${run_name}.
 ![lna_core](lna_core_layout.png)
 
 *The drawn core, lna_core, from build/layout/lna_core.gds (layout/plot_layout.py).*
+
+![lna_load](lna_load_layout.png)
+
+*The drawn load, lna_load: Cd with its top plate on d2 and Rq beside it, from
+build/layout/lna_load.gds.*
+
+![lna_buffer](lna_buffer_layout.png)
+
+*The drawn buffer, lna_buffer: M3 and M4 in one row over their tap row, Rf at the right, Cc
+(left) and Cf (right) above, from build/layout/lna_buffer.gds.*
