@@ -53,6 +53,18 @@ proc stack_bar {net x1 y1 x2 y2 from to} {
     }
 }
 
+# A resistor generator puts its own corner at the cursor, not its body's
+# centre, so the cell is moved by the offset read back from it.
+proc resistor {name kind w l x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$kind $name w $w l $l bar 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move w [um [expr {($x1 + $x2) / 2.0 - $x}]]
+    move s [um [expr {($y1 + $y2) / 2.0 - $y}]]
+    select clear
+}
+
 proc ptap {x1 y1 x2 y2} {
     rect psubdiff $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]

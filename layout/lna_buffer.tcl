@@ -71,13 +71,7 @@ ptap 0.2 $tap_y $tap_x2 [expr {$tap_y + 0.6}]
 # ring on vss. The heads' Metal2 pads sit 0.24 um beyond the body.
 set head [expr {$rf_l / 2.0 + 0.24}]
 set rf_y [expr {$gate_y - $head}]
-box [um $rf_x] [um $rf_y] [um $rf_x] [um $rf_y]
-magic::gencell sg13g2::rhigh rf w $rf_w l $rf_l bar 0
-select cell rf
-lassign [box values] x1 y1 x2 y2
-move w [um [expr {($x1 + $x2) / 2.0 - $rf_x}]]
-move s [um [expr {($y1 + $y2) / 2.0 - $rf_y}]]
-select clear
+resistor rf rhigh $rf_w $rf_l $rf_x $rf_y
 set vbn_y [expr {$rf_y - $head}]
 set ring_y [expr {$rf_y - $rf_l / 2.0 - 0.98}]
 rect m1 [expr {$rf_x - 0.3}] [expr {$tap_y + 0.3}] [expr {$rf_x + 0.3}] $ring_y

@@ -394,13 +394,7 @@ reach vc4 $x
 # Rb between iref and g1, left of the ring; its guard ring is on vss
 set rb_x -3.4
 set rb_y [expr {[track_y g1] + $rb_l / 2.0 + 0.24}]
-box [um $rb_x] [um $rb_y] [um $rb_x] [um $rb_y]
-magic::gencell sg13g2::rhigh rb w $rb_w l $rb_l bar 0
-select cell rb
-lassign [box values] x1 y1 x2 y2
-move w [um [expr {($x1 + $x2) / 2.0 - $rb_x}]]
-move s [um [expr {($y1 + $y2) / 2.0 - $rb_y}]]
-select clear
+resistor rb rhigh $rb_w $rb_l $rb_x $rb_y
 set rb_low [expr {$rb_y - $rb_l / 2.0 - 0.24}]
 set rb_high [expr {$rb_y + $rb_l / 2.0 + 0.24}]
 stack g1 $rb_x $rb_low 2 4

@@ -23,13 +23,7 @@ set head [expr {$rq_l / 2.0 + 0.24}]
 set ring [expr {$rq_w / 2.0 + 0.48}]
 set rq_x [expr {$cx2 + 1.8}]
 set rq_y [expr {$cy - $head}]
-box [um $rq_x] [um $rq_y] [um $rq_x] [um $rq_y]
-magic::gencell sg13g2::rppd rq w $rq_w l $rq_l bar 0
-select cell rq
-lassign [box values] x1 y1 x2 y2
-move w [um [expr {($x1 + $x2) / 2.0 - $rq_x}]]
-move s [um [expr {($y1 + $y2) / 2.0 - $rq_y}]]
-select clear
+resistor rq rppd $rq_w $rq_l $rq_x $rq_y
 set d2_y [expr {$rq_y + $head}]
 set vdd_y [expr {$rq_y - $head}]
 set pad_x1 [expr {$rq_x - $rq_w / 2.0 + 0.07}]
