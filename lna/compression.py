@@ -4,7 +4,8 @@ import json
 
 import numpy as np
 
-from lna.post import PostError, available_dbm, check_start, decibels, read_raw, report, tone_phasor
+from lna import post
+from lna.post import PostError, available_dbm, check_start, decibels, report, tone_phasor
 
 TONE_HZ = 2.44e9
 WINDOW_S = 25e-9
@@ -22,8 +23,7 @@ class CompressionError(PostError):
 
 
 def read_record(path):
-    raw = read_raw(path)
-    return raw.vector("time"), {name: raw.vector(name) for name in COLUMNS}
+    return post.read_record(path, COLUMNS)
 
 
 def plateaus(time, envelope):

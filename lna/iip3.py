@@ -4,7 +4,8 @@ import json
 
 import numpy as np
 
-from lna.post import PostError, available_dbm, check_start, decibels, read_raw, report, tone_phasor
+from lna import post
+from lna.post import PostError, available_dbm, check_start, decibels, report, tone_phasor
 
 TONES_HZ = (2.440e9, 2.450e9)
 IM3_HZ = (2.430e9, 2.460e9)
@@ -30,8 +31,7 @@ class Iip3Error(PostError):
 
 
 def read_record(path):
-    raw = read_raw(path)
-    return raw.vector("time"), {name: raw.vector(name) for name in COLUMNS}
+    return post.read_record(path, COLUMNS)
 
 
 def measure(time, data, name, settling=0.0):

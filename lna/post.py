@@ -95,6 +95,15 @@ def read_raw(path):
     return RawFile(path, plotname, names, types, values)
 
 
+def read_record(path, columns):
+    """Time and the named vectors of a transient raw file, refusing time that does not increase."""
+    raw = read_raw(path)
+    time = raw.vector("time")
+    if np.any(np.diff(time) <= 0):
+        raise PostError(f"{path}: time does not increase")
+    return time, {name: raw.vector(name) for name in columns}
+
+
 def spice_lines(text):
     """A SPICE file's lines in lower case, with '+' continuation lines joined to the line before."""
     lines = []

@@ -4,7 +4,8 @@ import os
 
 import numpy as np
 
-from lna.post import PostError, read_raw, report
+from lna import post
+from lna.post import PostError, report
 
 TONE_HZ = 2.44e9
 WINDOW_PERIODS = 8
@@ -22,11 +23,7 @@ class WakeDataError(PostError):
 
 def read_record(path):
     """Time and the bench's vectors from the wake bench's raw file."""
-    raw = read_raw(path)
-    time = raw.vector("time")
-    if np.any(np.diff(time) <= 0):
-        raise WakeDataError(f"{path}: time does not increase")
-    return time, {name: raw.vector(name) for name in COLUMNS}
+    return post.read_record(path, COLUMNS)
 
 
 def crossing(time, signal, level, rising, after=-np.inf):
