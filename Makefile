@@ -5,7 +5,7 @@ VENV := build/venv
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff venv layout kitrules layout-plot crossings optima datasheet clean
+.PHONY: all check test signoff venv layout pex kitrules layout-plot crossings optima datasheet clean
 
 all: signoff
 
@@ -32,6 +32,16 @@ layout:
 		$(PYTHON_EXE) layout/fix_gds.py build/layout/$$cell.gds || exit 1; \
 	done
 
+# The netlists that signoff/lna.toml simulates: Magic's extraction of each block with
+# transistors, its identical parallel fingers merged into one instance with m.
+MERGED := lna_core lna_buffer
+pex: layout
+	rm -rf build/magic build/pex
+	for cell in $(MERGED); do \
+		signoff extract signoff/$$cell.toml $$cell --to build/magic || exit 1; \
+		$(PYTHON_EXE) layout/pex.py build/magic/$$cell.spice build/pex/$$cell.spice || exit 1; \
+	done
+
 # the two kit rules that the sign-off deck does not hold: LU.b and spacing beside wide lines
 kitrules: layout
 	for gds in $(GDS); do $(PYTHON_EXE) layout/kitrules.py $$gds || exit 1; done
@@ -43,7 +53,7 @@ layout-plot: layout
 	done
 
 # every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR stop the job
-signoff: venv layout
+signoff: venv pex
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -56,13 +66,13 @@ check: test kitrules signoff
 
 # Crossings of the specification's ranges beyond the sign-off corners; not part of CI.
 CROSSINGS := ss_cold,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs,ff_cold_wcs
-crossings: venv
+crossings: venv pex
 	signoff sim crossings/lna_core.toml core_bias --corner $(CROSSINGS) --samples 0 --out build/crossings/lna_core
 	signoff sim crossings/lna.toml noise sparam wake pdown --corner $(CROSSINGS) --samples 0 --out build/crossings/lna
 
 # The model bench at tt, then whole-LNA transistor runs at the optima of its width and Cp sweep;
 # not part of CI. The table goes into the datasheet.
-optima: venv layout
+optima: venv pex
 	signoff sim signoff/lna.toml model --corner tt --samples 0 --out build/optima/model
 	$(VENV)/bin/python -m lna.optima build/optima/model/spec/model/tt build/optima/model/spice build/optima/extracted
 
@@ -71,7 +81,7 @@ optima: venv layout
 # from the last `make signoff`; not part of CI. Without the pulse the gain settles late, so that
 # record runs 1 us after enable.
 DATASHEET_SIM := signoff sim datasheet/lna.toml
-datasheet: venv layout
+datasheet: venv pex
 	$(DATASHEET_SIM) enable_only --corner tt,ss_cold --samples 0 --at wake_on=0 --at record=1u --out build/datasheet/no_wake
 	$(DATASHEET_SIM) retoggle --corner tt --samples 0 --out build/datasheet/retoggle
 	$(DATASHEET_SIM) pdown_bias --corner tt --samples 0 --at bias_on=1 --out build/datasheet/pdown_bias

@@ -38,12 +38,12 @@ rs src rfin 50
 xdut rfin rfout en wake iref vdd 0 lna
 xmix rfout outp outn vddm ibias 0 mixer_pair
 
-* Steps of exactly 20 ps, to keep the run time in check. Against 5 ps at ss_cold the small-signal
-* gain reads 0.17 dB low and P1dB 0.07 dB high (10 ps: 0.03 and 0.01 dB), and the truncation-error
-* control of the default trtol with 20 ps moved P1dB by 0.2 dB.
+* Steps of exactly 10 ps. Against 5 ps at ss_cold the small-signal gain reads 0.03 dB low and
+* P1dB 0.01 dB high (20 ps: 0.17 and 0.07 dB), and the truncation-error control of the default
+* trtol with 20 ps moved P1dB by 0.2 dB.
 .options method=trap reltol=1e-4 trtol=1000
 .save v(env) v(src) v(rfin) v(rfout) v(xdut.xcore.vc) v(xdut.s1)
-.tran 20p {5*hold} 0 20p
+.tran 10p {5*hold} 0 10p
 
 .control
 set filetype=ascii

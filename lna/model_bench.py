@@ -107,10 +107,11 @@ def netlist_facts(path):
         nodes = [word for word in words[1:] if "=" not in word]
         if words[0].startswith("x") and nodes[-1] == "sg13_lv_nmos" and nodes[1] == "g1" and {nodes[0], nodes[2]} == {"d1", "s1"}:
             values = parameters(words)
-            width += number(values["w"])
+            copies = int(number(values.get("m", "1")))
+            width += number(values["w"]) * copies
             form = " ".join(f"{key}={value}" for key, value in sorted(values.items()) if key not in ("w", "ng", "m"))
             fingers_here = int(number(values.get("ng", "1")))
-            forms[(form, fingers_here, values["w"])] = forms.get((form, fingers_here, values["w"]), 0) + 1
+            forms[(form, fingers_here, values["w"])] = forms.get((form, fingers_here, values["w"]), 0) + copies
         elif words[0].startswith("x") and nodes[-1] == "cap_cmim":
             pair = frozenset(nodes[:2])
             if pair in (frozenset(("g1", "s1")), frozenset(("g1", "g_in"))):
@@ -139,7 +140,7 @@ def netlist_facts(path):
         return sum(value for pair, value in wiring.items() if node in pair and not pair & set(kept))
 
     # M1 is fitted in the form that it has here: one instance with ng fingers in the
-    # schematic, or one instance per finger as extraction writes it
+    # schematic, or one instance per finger as extraction writes it (merged fingers count m times)
     (form, fingers_here, finger_width), _ = max(forms.items(), key=lambda item: item[1])
     if fingers_here == 1 and abs(number(finger_width) - model.FINGER_M) < 1e-9:
         m1_form = ("instances", form)

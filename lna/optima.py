@@ -15,9 +15,23 @@ from lna.post import PostError, read_raw
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def unmerged(text):
+    """The netlist with every instance of m copies written as m instances of one (layout/pex.py
+    merges identical fingers), so that fingers can be taken away or added one at a time."""
+    lines = []
+    for line in text.split("\n"):
+        match = re.search(r"(?i)\s+m=(\d+)\s*$", line)
+        if not match or not line.lower().startswith("x"):
+            lines.append(line)
+            continue
+        bare = line[:match.start()]
+        lines += [re.sub(r"^(\S+)", rf"\1_{copy}", bare) for copy in range(int(match[1]))]
+    return lines
+
+
 def edit_core(text, cp, cp_drawn):
     """lna_core's lines with Cp of cp farads (none for 0), and where M1's instances are."""
-    lines = text.split("\n")
+    lines = unmerged(text)
     inside, m1, out = False, [], []
     for line in lines:
         words = line.lower().split()

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TIMEOUT_SECONDS = 60
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
 
 
 def run_ngspice(deck, folder):
@@ -33,3 +34,17 @@ def run_post(module, folder):
         name, _, value = line.partition(" = ")
         figures[name] = float(value)
     return result, figures
+
+
+def kit_header(folder):
+    if not KIT_MODELS.is_dir():
+        pytest.fail(f"{KIT_MODELS} is missing; the kit models are needed")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    models = KIT_MODELS / "models"
+    (folder / "header.spice").write_text("\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerCAP.lib cap_typ",
+        f".lib {models}/cornerRES.lib res_typ", ".temp 27", ".param vdd=1.2", ""]))
+    (folder / ".spiceinit").write_text("\n".join(
+        ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted((KIT_MODELS / "osdi").glob("*.osdi"))]) + "\n")
+    return folder

@@ -1,16 +1,15 @@
 import math
 import os
-import shutil
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from spice_runs import kit_header
+
 from lna import model, model_bench
 from lna.post import PostError
 
-KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
 VDRAIN = 0.44
 CURRENT = 2e-3
 FINGERS = 80
@@ -38,20 +37,6 @@ def test_correlation_read_back(c12):
 
 
 # M1 alone against ngspice, with a source impedance that makes the correlation count
-
-def kit_header(folder):
-    if not KIT_MODELS.is_dir():
-        pytest.fail(f"{KIT_MODELS} is missing; the kit models are needed")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    models = KIT_MODELS / "models"
-    (folder / "header.spice").write_text("\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerCAP.lib cap_typ",
-        f".lib {models}/cornerRES.lib res_typ", ".temp 27", ".param vdd=1.2", ""]))
-    (folder / ".spiceinit").write_text("\n".join(
-        ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted((KIT_MODELS / "osdi").glob("*.osdi"))]) + "\n")
-    return folder
-
 
 @pytest.fixture(scope="module")
 def fitted(tmp_path_factory):
@@ -203,6 +188,15 @@ def test_netlist_facts(tmp_path):
     assert facts["c_gd_wiring"] == pytest.approx(1.1e-14)
     assert facts["c_gin_g1"] == pytest.approx(4.7e-15)
     assert facts["c_gin"] == pytest.approx(2e-15)
+
+
+def test_netlist_facts_count_merged_fingers(tmp_path):
+    """layout/pex.py writes identical fingers as one instance with m: each counts m times."""
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST.replace("pre_layout=0\nX1", "pre_layout=0 m=36\nX1", 1))
+    facts = model_bench.netlist_facts(path)
+    assert facts["fingers"] == 37
+    assert facts["m1_form"][0] == "instances"
 
 
 @pytest.mark.parametrize("removed, message", [("X0 ", "no M1"), ("X2 ", "no cap_cmim between g1 and s1")])

@@ -57,8 +57,8 @@ power-down.
 ## Results
 
 The figures below come from one `make check`: `signoff run signoff/lna.toml` with the three drawn
-blocks extracted (lna_core, lna_load and lna_buffer from their layouts, capacitance only) and the
-mixer pair, the next stage's input, as a schematic, and the last two rows from `signoff run
+blocks extracted (lna_core, lna_load and lna_buffer from their layouts, capacitance only; the
+core's and the buffer's identical fingers merged, see Layout) and the mixer pair, the next stage's input, as a schematic, and the last two rows from `signoff run
 signoff/lna_load.toml` and `signoff run signoff/lna_buffer.toml` on each block alone. The coils
 are the specification's lumped models. The row model_nf compares the two-port model with the model
 bench's own transistor run in the same sign-off run. The rows tank_f0, iip3, p1db, load_f0 and
@@ -79,14 +79,14 @@ buffer_loss are the project's own, beyond the specification's table.
 | Transient gain of a 2.44 GHz tone, tt alone | at least 14 dB | 19.18 dB | 19.18 dB (tt) | extracted |
 | Supply power | at most 8 mW | 4.34 mW | 4.34 mW (tt) | extracted |
 | Power-down current, bench bias off | at most 5 uA | not run | 0.72 uA (ff_hot) | extracted |
-| Gain, 20 mismatch samples | at least 14 dB | 19.11 to 19.62 dB | 19.11 dB (tt sample 14) | extracted |
-| Noise figure, 20 mismatch samples | at most 4 dB | 2.49 to 2.72 dB | 2.72 dB (tt sample 14) | extracted |
+| Gain, 20 mismatch samples | at least 14 dB | 19.03 to 19.53 dB | 19.03 dB (tt sample 7) | extracted |
+| Noise figure, 20 mismatch samples | at most 4 dB | 2.52 to 2.75 dB | 2.75 dB (tt sample 7) | extracted |
 | Model NF against transistors | at most 0.4 dB | 0.02 dB | 0.05 dB (ss_hot) | model |
 | Stretch: NF at tt | at most 3 dB | 2.63 dB | 2.63 dB (tt) | extracted |
 | Stretch: NF benefit of Cp (model) | at least 0.3 dB | -0.02 dB | -0.02 dB (tt) | model |
 | Drain tank centre frequency | at least 2.3912 and at most 2.4888 GHz | 2.441 GHz | 2.441 GHz (tt) | extracted |
 | IIP3, tones at 2.440 and 2.450 GHz | at least -10 dBm | 0.7 dBm | -6.3 dBm (ss_cold) | extracted |
-| Input 1 dB compression, 2.44 GHz | at least -20 dBm | -15.4 dBm | -17.9 dBm (ss_cold) | extracted |
+| Input 1 dB compression, 2.44 GHz | at least -20 dBm | -15.5 dBm | -17.9 dBm (ss_cold) | extracted |
 | lna_load alone: resonance with an ideal 6 nH | at least 3.285 and at most 3.351 GHz | 3.318 GHz | 3.318 GHz (tt) | extracted |
 | lna_buffer alone: loss from d2 into the mixer gate, 2.44 GHz | at most 3 dB | 2.73 dB | 2.84 dB (ff_hot) | extracted |
 
@@ -166,6 +166,23 @@ extraction and one row on the block alone: the load's resonance with an ideal 6 
 the drawn design's 3.318 GHz at tt) and the buffer's loss from d2 into the mixer pair (at most
 3.0 dB at every corner).
 
+Magic writes each 4 um finger as its own transistor, 327 in the core and 84 in the buffer, and
+evaluating them was nearly all of a transient's time: on 4 ns of the iip3 deck at tt (the deck
+of a sign-off run folder, extracted, run again with `ngspice -b` and `rusage all`), ngspice
+put 4.0 s of 5.9 s of analysis into loading the matrix and 0.08 s into solving it.
+layout/pex.py (`make pex`, after `signoff extract` of each block) writes the netlists that
+signoff/lna.toml gives as `extracted`: Magic's extraction with each set of identical parallel
+fingers as one instance with m, 43 in the core and 4 in the buffer. Fingers merge when they have
+the same gate, bulk, size and nets, with the same areas and perimeters on the same net; a finger
+written source first is turned round, since PSP and the kit's junction parameters are symmetric
+in drain and source (swjunasym = 0). Capacitors and resistors stay as Magic wrote them, and the
+sign-off's own LVS and extraction checks judge the merged netlists against the schematic and
+Magic's capacitance. On the same 4 ns the merged netlist ran 8 times faster with every saved node
+within 1 nV of Magic's own, and tests/test_pex.py runs six kit fingers both ways and requires
+the same waveforms within 10 nV. The kit scales mismatch with m (sqrt(m*l*w)), so a mismatch
+sample draws one offset for a merged group where Magic's netlist drew one a finger: the same
+spread, other samples.
+
 layout/kitrules.py measures two kit rules that the sign-off deck does not hold on this layout:
 LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing
 beside wide lines on Metal1 to Metal5 and TopMetal2. It prints the count of each, fails on any,
@@ -208,7 +225,7 @@ from the last `make` run. Neither is part of CI.
 | benches/tank.sp | .ac of the impedance at d2 with every block in place | f0_ghz, q_tank, rp_ohm |
 | benches/core_bias.sp | lna_core with its coils, 2 us from power-down (signoff/lna_core.toml) | id_ma, vc_mean |
 | benches/iip3.sp | three transients from the enabled operating point at 5 ps: two tones at 2.440 and 2.450 GHz at -45 and -35 dBm each, one tone at -35 dBm for the floor, lna/iip3.py | iip3_dbm, im3_slope, im3_floor_db |
-| benches/compression.sp | one 2.44 GHz tone stepped -40, -19, -16, -13, -10 dBm, 270 ns a step at 20 ps, lna/compression.py | ip1db_dbm, gain_small_db |
+| benches/compression.sp | one 2.44 GHz tone stepped -40, -19, -16, -13, -10 dBm, 270 ns a step at 10 ps, lna/compression.py | ip1db_dbm, gain_small_db |
 | benches/load_f0.sp | .ac of lna_load alone with an ideal 6 nH coil (signoff/lna_load.toml) | f0_ghz, c_ff |
 | benches/buffer_loss.sp | .ac of lna_buffer alone into mixer_pair at 2.44 GHz (signoff/lna_buffer.toml) | loss_db, i_buffer_ma |
 | lna/model_bench.py with benches/model/*.sp | command: M1 alone, Cp and Cdc alone, the block run and the transistor reference at 2.44 GHz, then the model | nf_error_db, model_nf_db, transistor_nf_db, cp_benefit_db, F - 1 by group, M1's terms |

@@ -80,14 +80,14 @@ there.
 | Transient gain of a 2.44 GHz tone, tt alone | at least 14 dB | 19.18 dB | 19.18 dB (tt) | extracted |
 | Supply power | at most 8 mW | 4.34 mW | 4.34 mW (tt) | extracted |
 | Power-down current, bench bias off | at most 5 uA | not run | 0.72 uA (ff_hot) | extracted |
-| Gain, 20 mismatch samples | at least 14 dB | 19.11 to 19.62 dB | 19.11 dB (tt sample 14) | extracted |
-| Noise figure, 20 mismatch samples | at most 4 dB | 2.49 to 2.72 dB | 2.72 dB (tt sample 14) | extracted |
+| Gain, 20 mismatch samples | at least 14 dB | 19.03 to 19.53 dB | 19.03 dB (tt sample 7) | extracted |
+| Noise figure, 20 mismatch samples | at most 4 dB | 2.52 to 2.75 dB | 2.75 dB (tt sample 7) | extracted |
 | Model NF against transistors | at most 0.4 dB | 0.02 dB | 0.05 dB (ss_hot) | model |
 | Stretch: NF at tt | at most 3 dB | 2.63 dB | 2.63 dB (tt) | extracted |
 | Stretch: NF benefit of Cp (model) | at least 0.3 dB | -0.02 dB | -0.02 dB (tt) | model |
 | Drain tank centre frequency | at least 2.3912 and at most 2.4888 GHz | 2.441 GHz | 2.441 GHz (tt) | extracted |
 | IIP3, tones at 2.440 and 2.450 GHz | at least -10 dBm | 0.7 dBm | -6.3 dBm (ss_cold) | extracted |
-| Input 1 dB compression, 2.44 GHz | at least -20 dBm | -15.4 dBm | -17.9 dBm (ss_cold) | extracted |
+| Input 1 dB compression, 2.44 GHz | at least -20 dBm | -15.5 dBm | -17.9 dBm (ss_cold) | extracted |
 | lna_load alone: resonance with an ideal 6 nH | at least 3.285 and at most 3.351 GHz | 3.318 GHz | 3.318 GHz (tt) | extracted |
 | lna_buffer alone: loss from d2 into the mixer gate, 2.44 GHz | at most 3 dB | 2.73 dB | 2.84 dB (ff_hot) | extracted |
 
@@ -129,11 +129,11 @@ fallen by 1 dB. Both run on the drawn amplifier in build/signoff/lna (extracted)
 
 | Corner | IIP3 | IM3 slope | Floor under IM3 | P1dB | Small-signal gain |
 |---|---|---|---|---|---|
-| tt | 0.7 dBm | 3.09 | 50.1 dB | -15.4 dBm | 19.13 dB |
-| ff_cold | -0.4 dBm | 3.01 | 53.5 dB | -15.0 dBm | 19.42 dB |
-| ff_hot | 7.9 dBm | 3.29 | 25.1 dB | -14.2 dBm | 18.75 dB |
-| ss_cold | -6.3 dBm | 3.02 | 45.2 dB | -17.9 dBm | 19.74 dB |
-| ss_hot | -2.5 dBm | 3.07 | 52.7 dB | -16.1 dBm | 18.64 dB |
+| tt | 0.7 dBm | 3.09 | 50.1 dB | -15.5 dBm | 19.24 dB |
+| ff_cold | -0.4 dBm | 3.01 | 53.5 dB | -14.9 dBm | 19.46 dB |
+| ff_hot | 7.9 dBm | 3.29 | 25.1 dB | -14.1 dBm | 18.78 dB |
+| ss_cold | -6.3 dBm | 3.02 | 45.2 dB | -17.9 dBm | 19.90 dB |
+| ss_hot | -2.5 dBm | 3.07 | 52.7 dB | -16.2 dBm | 18.80 dB |
 
 ![linearity](linearity.png)
 
@@ -143,8 +143,8 @@ two-tone level to the intercept (x), and the dashed lines mark P1dB.*
 
 With about 19 dB of voltage gain to the mixer gate, compression is set by the follower's swing,
 while M1 runs near the zero of its third-order transconductance, so IIP3 lies far above P1dB + 10
-dB. The compression bench steps at 20 ps, which reads P1dB about 0.07 dB high and the small-signal
-gain about 0.17 dB low against 5 ps at ss_cold.
+dB. The compression bench steps at 10 ps, which reads P1dB about 0.01 dB high and the small-signal
+gain about 0.03 dB low against 5 ps at ss_cold.
 
 ## Noise contributions at tt
 

@@ -118,8 +118,12 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 
 **P1dB read low from dB interpolation.** Interpolating the 1 dB point in dB against dBm read 0.27 dB low on the cubic test record. The post interpolates linear gain against linear power.
 
-**The compression step.** With the default error control a 20 ps step moved P1dB by 0.2 dB against 5 ps. Fixed steps of 10 ps agree with 5 ps within 0.01 dB, fixed steps of 20 ps read P1dB 0.07 dB high and the small-signal gain 0.17 dB low (ss_cold, before the load and buffer were drawn). The bench takes 20 ps and five steps (-40, -19, -16, -13 and -10 dBm) to keep its run time in check, and says so.
+**The compression step.** With the default error control a 20 ps step moved P1dB by 0.2 dB against 5 ps. Fixed steps of 10 ps read P1dB within 0.01 dB of 5 ps and the small-signal gain 0.03 dB low, fixed steps of 20 ps read P1dB 0.07 dB high and the small-signal gain 0.17 dB low (ss_cold, before the load and buffer were drawn). The bench took 20 ps and five steps (-40, -19, -16, -13 and -10 dBm) to keep its run time in check; once the fingers were merged (below) it steps at 10 ps.
 
-**Runs hit signoff's time-out.** With eleven runs at once, four iip3 corners passed the default 30 minutes. Both linearity benches set 60 minutes.
+**Runs hit signoff's time-out.** With eleven runs at once, four iip3 corners passed the default 30 minutes. Both linearity benches set 60 minutes until the fingers were merged (below); they now run within the default.
 
 **Drawing the load and buffer moved the linearity.** Once lna_load and lna_buffer were extracted, the IM3 of the -45 dBm pair at tt rose from -145 to -127 dBV and P1dB at ss_cold fell from -16.4 to -17.9 dBm. The waits and g1's time constant were measured again on the drawn amplifier.
+
+## Run time
+
+**The extracted fingers made CI cost 208 core-minutes.** With the load and buffer drawn and the linearity benches added, a clean-clone CI run took 30.2 minutes on 8 cores and 208 core-minutes of simulation (iip3 82.5, wake 67.0, compression 48.3), and an iip3 corner took 14.5 to 21.4 minutes, against 150 core-minutes and 5 minutes a corner. The wake record had already been cut to 420 ns after enable. The cause was the netlist, not the benches: Magic writes every 4 um finger as its own transistor (411 in the core and the buffer), and on 4 ns of the iip3 deck at tt ngspice spent 4.0 s of 5.9 s loading the matrix, that is, evaluating PSP once per finger per Newton iteration, and 0.08 s solving it. KLU in place of Sparse changed nothing, and tmax and the 100 ns windows are fixed by the bench's definition. layout/pex.py merges identical parallel fingers into one instance with m (47 instances), which gives the same circuit (every saved node within 1 nV on those 4 ns) at 0.71 s. signoff/lna.toml then ran in 4.4 minutes on 8 cores with 29 core-minutes of CPU, iip3 at most 2.2 minutes a corner (ss_cold); the mismatch samples changed, because a merged group draws one offset for m fingers.
