@@ -1,5 +1,13 @@
 # Drawing primitives for the IHP SG13G2 generators, sourced by the layout scripts
 
+# a new top cell, drawn in microns with Magic's interactive DRC off
+proc open_cell {name} {
+    drc off
+    units microns
+    cellname create $name
+    load $name
+}
+
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
 }

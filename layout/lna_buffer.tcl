@@ -1,11 +1,7 @@
 # lna_buffer on the IHP SG13G2 generators, written to build/layout/lna_buffer.gds
 
-drc off
-units microns
-cellname create lna_buffer
-load lna_buffer
-
 source [file join [file dirname [info script]] common.tcl]
+open_cell lna_buffer
 
 # sizes, as in design/lna_buffer.spice (total width, length, fingers)
 set m3_w 200; set m3_l 0.13; set m3_ng 40

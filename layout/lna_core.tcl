@@ -1,11 +1,7 @@
 # lna_core on the IHP SG13G2 generators, written to build/layout/lna_core.gds
 
-drc off
-units microns
-cellname create lna_core
-load lna_core
-
 source [file join [file dirname [info script]] common.tcl]
+open_cell lna_core
 
 # sizes, as in design/lna_core.spice (total width, length, fingers)
 

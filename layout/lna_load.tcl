@@ -1,11 +1,7 @@
 # lna_load on the IHP SG13G2 generators, written to build/layout/lna_load.gds
 
-drc off
-units microns
-cellname create lna_load
-load lna_load
-
 source [file join [file dirname [info script]] common.tcl]
+open_cell lna_load
 
 # sizes, as in design/lna_load.spice
 set cd_w 15.82; set cd_l 15.82
