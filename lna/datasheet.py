@@ -287,12 +287,17 @@ def result_lines(records, rows, worst, source_names=SOURCES):
     return lines
 
 
+def run_rows(run, config):
+    """A sign-off run's records, the rows of its configuration, and each row's worst value."""
+    records = corners.read_values(run / "spec" / "values.csv")
+    rows = corners.read_rows(ROOT / config, ROOT)
+    return records, rows, corners.worst_of_corners(records, rows)
+
+
 def block_lines(run, config):
     """The result lines of a drawn block's own configuration, from its run beside the amplifier's."""
     need_folder(run)
-    records = corners.read_values(run / "spec" / "values.csv")
-    rows = corners.read_rows(ROOT / config, ROOT)
-    worst = corners.worst_of_corners(records, rows)
+    records, rows, worst = run_rows(run, config)
     cell = config.stem
     if not extracted_blocks(run, (cell,)):
         raise DatasheetError(f"{run}: {cell} was simulated as a schematic, not extracted")
@@ -1032,14 +1037,18 @@ def linearity_run(run, bench, corner, json_name, names):
     return data
 
 
-def linearity_plot(run, corner_names, kind):
+def linearity_runs(run, corner):
+    """The two linearity benches' data at one corner, each held to every figure its post printed."""
+    return (linearity_run(run, "iip3", corner, iip3.JSON_FILE, ("iip3_dbm", "im3_slope", "im3_floor_db")),
+            linearity_run(run, "compression", corner, compression.JSON_FILE, ("ip1db_dbm", "gain_small_db")))
+
+
+def linearity_plot(run, data, kind):
     """Output at the mixer gate against available input power, with the two-tone products and their
-    slopes of 1 and 3 drawn through the lower level up to the intercept."""
+    slopes of 1 and 3 drawn through the lower level up to the intercept; data is {corner: runs}."""
     figure_object, axes = new_figure()
-    for number, corner in enumerate(corner_names):
+    for number, (corner, (two_tone, stepped)) in enumerate(data.items()):
         colour = f"C{number}"
-        two_tone = linearity_run(run, "iip3", corner, iip3.JSON_FILE, ("iip3_dbm",))
-        stepped = linearity_run(run, "compression", corner, compression.JSON_FILE, ("ip1db_dbm",))
         drive = [step["available_dbm"] for step in stepped["steps"]]
         axes.plot(drive, [step["rfout_dbv"] for step in stepped["steps"]], "o-", color=colour,
                   label=f"{corner}: one tone")
@@ -1073,9 +1082,9 @@ def linearity_section(sources):
     plotted = list(dict.fromkeys([TYPICAL, worst["iip3"].where, worst["p1db"].where]))
     lines = ["| Corner | IIP3 | IM3 slope | Floor under IM3 | P1dB | Small-signal gain |",
              "|---|---|---|---|---|---|"]
+    loaded = {}
     for corner in sources.corners_of("iip3"):
-        two_tone = linearity_run(run, "iip3", corner, iip3.JSON_FILE, ("iip3_dbm", "im3_slope", "im3_floor_db"))
-        stepped = linearity_run(run, "compression", corner, compression.JSON_FILE, ("ip1db_dbm", "gain_small_db"))
+        two_tone, stepped = loaded[corner] = linearity_runs(run, corner)
         figures = two_tone["figures"] | stepped["figures"]
         lines.append(f"| {corner} | {figures['iip3_dbm']:.1f} dBm | {figures['im3_slope']:.2f} | "
                      f"{figures['im3_floor_db']:.1f} dB | {figures['ip1db_dbm']:.1f} dBm | "
@@ -1088,7 +1097,8 @@ def linearity_section(sources):
         "p1db_worst": quantity(worst["p1db"].value, "dBm"),
         "p1db_where": worst["p1db"].where,
     }
-    return values, {"linearity.png": linearity_plot(run, plotted, sources.kind)}
+    data = {corner: loaded[corner] if corner in loaded else linearity_runs(run, corner) for corner in plotted}
+    return values, {"linearity.png": linearity_plot(run, data, sources.kind)}
 
 
 # Each section gives its placeholders' values and its plots; a new one goes here and into the template.
@@ -1104,9 +1114,7 @@ def build(signoff_run, extra_runs, optima=ROOT / OPTIMA):
     for path in LAYOUT_PICTURES:
         need_file(ROOT / path)
 
-    records = corners.read_values(signoff_run / "spec" / "values.csv")
-    rows = corners.read_rows(ROOT / CONFIG, ROOT)
-    worst = corners.worst_of_corners(records, rows)
+    records, rows, worst = run_rows(signoff_run, CONFIG)
     if any(item.source == "extracted" for item in worst.values()) and not extracted_blocks(signoff_run):
         raise DatasheetError(f"{signoff_run}: the drawn blocks were simulated as schematics, not extracted; "
                              "the datasheet takes a full `signoff run`")

@@ -103,7 +103,8 @@ two-tone level to the intercept (x), and the dashed lines mark P1dB.*
 With about 19 dB of voltage gain to the mixer gate, compression is set by the follower's swing,
 while M1 runs near the zero of its third-order transconductance, so IIP3 lies far above
 P1dB + 10 dB. The compression bench steps at 10 ps, which reads P1dB about 0.01 dB high and the
-small-signal gain about 0.03 dB low against 5 ps at ss_cold.
+small-signal gain about 0.03 dB low against 5 ps (compression bench at ss_cold on the extracted
+core, before the load and buffer were drawn; doc/design_failures.md).
 
 ## Noise contributions at tt
 
