@@ -126,4 +126,4 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 
 ## Run time
 
-**The extracted fingers made CI cost 208 core-minutes.** With the load and buffer drawn and the linearity benches added, a clean-clone CI run took 30.2 minutes on 8 cores and 208 core-minutes of simulation (iip3 82.5, wake 67.0, compression 48.3), and an iip3 corner took 14.5 to 21.4 minutes, against 150 core-minutes and 5 minutes a corner. The wake record had already been cut to 420 ns after enable. The cause was the netlist, not the benches: Magic writes every 4 um finger as its own transistor (411 in the core and the buffer), and on 4 ns of the iip3 deck at tt ngspice spent 4.0 s of 5.9 s loading the matrix, that is, evaluating PSP once per finger per Newton iteration, and 0.08 s solving it. KLU in place of Sparse changed nothing, and tmax and the 100 ns windows are fixed by the bench's definition. layout/pex.py merges identical parallel fingers into one instance with m (47 instances), which gives the same circuit (every saved node within 1 nV on those 4 ns) at 0.71 s. With the merged netlists and the compression bench at 10 ps, a clean-clone CI run took 8.6 minutes on 8 cores and 39.4 core-minutes of simulation, and a linearity corner at most 2.8 minutes (README, Running it). The mismatch samples changed, because a merged group draws one offset for its m fingers.
+**The extracted fingers made CI cost 208 core-minutes.** With the load and buffer drawn and the linearity benches added, a clean-clone CI run (commit 87e996a) took 30.2 minutes on 8 cores and 208 core-minutes of simulation (iip3 82.5, wake 67.0, compression 48.3), and an iip3 corner took 14.5 to 21.4 minutes, against 150 core-minutes and 5 minutes a corner. The wake record had already been cut to 420 ns after enable. The cause was the netlist, not the benches: Magic writes every 4 um finger as its own transistor (411 in the core and the buffer), and on 4 ns of the iip3 deck at tt ngspice spent 4.0 s of 5.9 s loading the matrix, that is, evaluating PSP once per finger per Newton iteration, and 0.08 s solving it. KLU in place of Sparse changed nothing, and tmax and the 100 ns windows are fixed by the bench's definition. layout/pex.py merges identical parallel fingers into one instance with m (47 instances), which gives the same circuit (every saved node within 1 nV on those 4 ns) at 0.71 s. With the merged netlists and the compression bench at 10 ps, a clean-clone CI run (commit a857a31) took 8.8 minutes on 8 cores and 39.3 core-minutes of simulation, and a linearity corner at most 2.8 minutes (README, Running it). The mismatch samples changed, because a merged group draws one offset for its m fingers.
