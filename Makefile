@@ -5,7 +5,7 @@ VENV := build/venv
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff venv layout pex kitrules layout-plot crossings optima datasheet clean
+.PHONY: all check test signoff venv layout pex coils kitrules layout-plot crossings optima datasheet clean
 
 all: signoff
 
@@ -18,18 +18,35 @@ $(VENV)/.installed:
 	$(VENV)/bin/pip install --quiet $(PACKAGES)
 	touch $@
 
-# Each block's GDS from its Magic script, with the resistor layers that Magic leaves out.
-# Magic exits 0 when its script fails, so the old GDS goes first.
+# Each block's GDS from its Magic script, with the resistor layers that Magic leaves out, and the
+# coils from the kit's KLayout PCell. lna_load.tcl draws lna_load_drawn too. Magic exits 0 when its
+# script fails, so the old GDS goes first.
 DRAWN := lna_core lna_load lna_buffer
-GDS := $(DRAWN:%=build/layout/%.gds)
+CELLS := $(DRAWN) lna_load_drawn
+COILS := coil_lg coil_ls coil_ld
+GDS := $(CELLS:%=build/layout/%.gds)
+COIL_GDS := $(COILS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
-	rm -f $(GDS)
+	rm -f $(GDS) $(COIL_GDS)
 	mkdir -p build/layout
 	for cell in $(DRAWN); do \
 		(cd build && $(MAGIC) ../layout/$$cell.tcl </dev/null) || exit 1; \
-		$(PYTHON_EXE) layout/fix_gds.py build/layout/$$cell.gds || exit 1; \
+	done
+	for cell in $(CELLS); do $(PYTHON_EXE) layout/fix_gds.py build/layout/$$cell.gds || exit 1; done
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/coils.py build/layout
+
+# Each coil's model netlist from its GDS, holding Magic's capacitance of the spiral, which Magic
+# gives as one net from LA to LB
+coils: layout
+	rm -rf build/coils
+	for coil in $(COILS); do \
+		mkdir -p build/coils/magic/$$coil; \
+		(cd build/coils/magic/$$coil && COIL_GDS=$(CURDIR)/build/layout/$$coil.gds \
+			$(MAGIC) $(CURDIR)/layout/coil_extract.tcl </dev/null >extract.log 2>&1) || exit 1; \
+		$(PYTHON_EXE) layout/coil_model.py build/layout/$$coil.gds build/coils/magic/$$coil/$$coil.spice \
+			build/coils/$$coil.spice || exit 1; \
 	done
 
 # The netlists that signoff/lna.toml simulates: Magic's extraction of each block with
@@ -44,7 +61,7 @@ pex: layout
 
 # the two kit rules that the sign-off deck does not hold: LU.b and spacing beside wide lines
 kitrules: layout
-	for gds in $(GDS); do $(PYTHON_EXE) layout/kitrules.py $$gds || exit 1; done
+	for gds in $(GDS) $(COIL_GDS); do $(PYTHON_EXE) layout/kitrules.py $$gds || exit 1; done
 
 # the README's pictures of the drawn blocks
 layout-plot: layout
@@ -53,7 +70,7 @@ layout-plot: layout
 	done
 
 # every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR stop the job
-signoff: venv pex
+signoff: venv pex coils
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

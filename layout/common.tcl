@@ -2,6 +2,8 @@
 
 # a new top cell, drawn in microns with Magic's interactive DRC off
 proc open_cell {name} {
+    global wires
+    set wires {}
     drc off
     units microns
     cellname create $name
@@ -341,10 +343,14 @@ proc tag {name layer x y} {
 }
 
 # Magic runs from build/, so the GDS lands in build/layout/
-proc write_cell {name} {
+proc save_cell {name} {
     select top cell
     puts "$name size [box values]"
     file mkdir layout
     gds write layout/$name.gds
+}
+
+proc write_cell {name} {
+    save_cell $name
     quit -noprompt
 }

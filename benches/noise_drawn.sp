@@ -1,0 +1,4 @@
+* Noise figure and gain at 2.44 GHz of the amplifier on drawn coils, 50-ohm source
+.include ../design/lna_drawn.spice
+.include noise_rig.inc
+.end

@@ -1,0 +1,4 @@
+* S-parameters from 0.1 to 10 GHz of the amplifier on drawn coils, rfin to the mixer gate, 50 ohm
+.include ../design/lna_drawn.spice
+.include sparam_rig.inc
+.end
