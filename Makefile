@@ -18,9 +18,8 @@ $(VENV)/.installed:
 	$(VENV)/bin/pip install --quiet $(PACKAGES)
 	touch $@
 
-# Each block's GDS from its Magic script, with the resistor layers that Magic leaves out, and the
-# coils from the kit's KLayout PCell. lna_load.tcl draws lna_load_drawn too. Magic exits 0 when its
-# script fails, so the old GDS goes first.
+# Each block's GDS from its Magic script, with the resistor layers that Magic leaves out.
+# lna_load.tcl draws lna_load_drawn too. Magic exits 0 when its script fails, so the old GDS goes first.
 DRAWN := lna_core lna_load lna_buffer
 CELLS := $(DRAWN) lna_load_drawn
 COILS := coil_lg coil_ls coil_ld
@@ -29,18 +28,20 @@ COIL_GDS := $(COILS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
-	rm -f $(GDS) $(COIL_GDS)
+	rm -f $(GDS)
 	mkdir -p build/layout
 	for cell in $(DRAWN); do \
 		(cd build && $(MAGIC) ../layout/$$cell.tcl </dev/null) || exit 1; \
 	done
 	for cell in $(CELLS); do $(PYTHON_EXE) layout/fix_gds.py build/layout/$$cell.gds || exit 1; done
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/coils.py build/layout
 
-# Each coil's model netlist from its GDS, holding Magic's capacitance of the spiral, which Magic
-# gives as one net from LA to LB
-coils: layout
-	rm -rf build/coils
+# The coils from the kit's KLayout PCell, and each one's model netlist from its GDS, holding
+# Magic's capacitance of the spiral (Magic sees one net from LA to LB)
+coils:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
+	rm -rf build/coils $(COIL_GDS)
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/coils.py build/layout
 	for coil in $(COILS); do \
 		mkdir -p build/coils/magic/$$coil; \
 		(cd build/coils/magic/$$coil && COIL_GDS=$(CURDIR)/build/layout/$$coil.gds \
@@ -60,7 +61,7 @@ pex: layout
 	done
 
 # the two kit rules that the sign-off deck does not hold: LU.b and spacing beside wide lines
-kitrules: layout
+kitrules: layout coils
 	for gds in $(GDS) $(COIL_GDS); do $(PYTHON_EXE) layout/kitrules.py $$gds || exit 1; done
 
 # the README's pictures of the drawn blocks

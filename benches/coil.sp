@@ -1,4 +1,4 @@
-* The three drawn coils alone: L and Q of each series branch at 2.44 GHz
+* The three drawn coils alone: L, R and Q of each series branch from 1 to 5 GHz
 * Port B is held at AC ground through a 0 V source, so the current in it gives -1/Y12.
 va_lg a_lg 0 dc 0 ac 1
 vb_lg b_lg 0 dc 0
@@ -10,19 +10,22 @@ va_ld a_ld 0 dc 0 ac 1
 vb_ld b_ld 0 dc 0
 xld a_ld b_ld 0 coil_ld
 
-.ac lin 1 2.44g 2.44g
+* 20 MHz grid, so 2.44 GHz is a point
+.ac lin 201 1g 5g
 
 .control
 run
-let w = 2 * pi * frequency
+let omega = 2 * pi * frequency
 foreach coil lg ls ld
-  let z = 1 / i(vb_$coil)
-  let l_nh = imag(z) / w * 1e9
-  let q = imag(z) / real(z)
-  let r_ohm = real(z)
-  echo "l_$coil = $&l_nh[0]"
-  echo "q_$coil = $&q[0]"
-  echo "r_$coil = $&r_ohm[0]"
+  let z_$coil = 1 / i(vb_$coil)
+  let l_$coil = imag(z_$coil) / omega * 1e9
+  let q_$coil = imag(z_$coil) / real(z_$coil)
+  let r_$coil = real(z_$coil)
+  meas ac l_$coil find l_$coil at=2.44g
+  meas ac q_$coil find q_$coil at=2.44g
+  meas ac r_$coil find r_$coil at=2.44g
 end
+set filetype=ascii
+write coil.raw l_lg q_lg r_lg l_ls q_ls r_ls l_ld q_ld r_ld
 .endc
 .end

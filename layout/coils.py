@@ -31,20 +31,24 @@ TIE_GAP = 6.0
 TIE_WIDTH = 2.0
 
 
+# Turns wider than 5 um need 5 um between them (TM2.bR). The PCell's 45-degree edges snap 4 nm
+# closer than its s, so every coil asks 5.01 um.
+
 def coil_lg(make):
-    # Lg at the smallest hole that four turns allow. Turns of 10 um keep Q above 7.5 at ss_hot,
-    # the wide-line rule asks 5 um between them, and the keep-out stays under the 400 um of GFil.i.
-    return make("coil_lg", turns=4, width=10, space=5, diameter=177)
+    # Lg just above the smallest hole that four turns allow (177.01 um). Turns of 10 um keep Q
+    # above 7.5 at ss_hot, and the keep-out stays under the 400 um of GFil.i.
+    return make("coil_lg", turns=4, width=10, space=5.01, diameter=178)
 
 
 def coil_ls(make):
-    # Ls near 1.9 nH in two wide turns, since its loss adds straight to the noise figure
-    return make("coil_ls", turns=2, width=20, space=5, diameter=230)
+    # Ls near 2 nH in two wide turns, since its loss adds straight to the noise figure. The
+    # largest hole that keeps the keep-out under 400 um, for the real part of the match.
+    return make("coil_ls", turns=2, width=20, space=5.01, diameter=245)
 
 
 def coil_ld(make):
     # Ld near 6 nH for the drain tank; its Q only has to stay well above the tank's loaded Q of 3.2
-    return make("coil_ld", turns=4, width=10, space=5, diameter=186)
+    return make("coil_ld", turns=4, width=10, space=5.01, diameter=186)
 
 
 COILS = [coil_lg, coil_ls, coil_ld]

@@ -7,7 +7,7 @@ set cd_w 15.82; set cd_l 15.82
 set rq_w 2;     set rq_l 4.9
 
 # Cd of lna_load_drawn, as in design/lna_load_drawn.spice
-set cd_drawn 14.6
+set cd_drawn 15.6
 
 proc draw_load {name cd_w cd_l rq_w rq_l} {
     global cap
