@@ -27,7 +27,11 @@ SILICON_PERMITTIVITY = 11.7 * EPSILON0
 
 # current-sheet coefficients c1..c4 of the octagon
 OCTAGON = (1.07, 2.29, 0.0, 0.19)
+# The product's coils agree within 5% (tests/test_coil.py). The model itself refuses only a figure
+# so far off that the path cannot have been read as drawn, so that a coil drawn wrong still gets
+# its model and fails its row.
 CURRENT_SHEET_AGREEMENT = 0.05
+CURRENT_SHEET_GUARD = 0.15
 
 # geometry tolerances in um
 TOUCH = 0.01
@@ -664,7 +668,7 @@ def model(name, pieces, arrays, ports, magic, metal_area):
     turns_inductance = float(matrix[np.ix_(turns, turns)].sum())
     spiral = measure_spiral([path.pieces[k].outline for k in on_top])
     expected = current_sheet(spiral.turns, spiral.width, spiral.space, spiral.inner)
-    if abs(inductance / expected - 1) > CURRENT_SHEET_AGREEMENT:
+    if abs(inductance / expected - 1) > CURRENT_SHEET_GUARD:
         raise CoilError(f"{name}: {inductance * 1e9:.3f} nH from the segments but "
                         f"{expected * 1e9:.3f} nH from the current-sheet expression")
 

@@ -241,6 +241,18 @@ def run(python_exe, gds, magic, output):
                           capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
 
 
+@pytest.mark.parametrize("name", ["coil_lg", "coil_ls", "coil_ld"])
+def test_drawn_coils_against_current_sheet(python_exe, drawn, tmp_path, name):
+    magic = tmp_path / "magic.spice"
+    magic.write_text(MAGIC_LG.replace("coil_lg", name))
+    output = tmp_path / f"{name}.spice"
+    result = run(python_exe, drawn / f"{name}.gds", magic, output)
+    assert result.returncode == 0, result.stderr
+    header = output.read_text().splitlines()[1]
+    segments, sheet = map(float, re.search(r"L (\S+) nH from .*current-sheet expression (\S+) nH", header).groups())
+    assert abs(segments / sheet - 1) < coil.CURRENT_SHEET_AGREEMENT, header
+
+
 def test_model_of_coil_lg(python_exe, drawn, tmp_path):
     output = tmp_path / "coil_lg.spice"
     result = run(python_exe, drawn / "coil_lg.gds", drawn / "magic_lg.spice", output)
@@ -251,10 +263,11 @@ def test_model_of_coil_lg(python_exe, drawn, tmp_path):
     assert lines[2] == ".subckt coil_lg LA LB vss"
     assert lines[3].startswith("xl1 LA LB vss inductor2 ")
     instance = dict(re.findall(r"(\w+)=(\S+)", lines[3]))
-    assert (instance["w"], instance["nr_r"]) == ("10u", "4")
-    # s and d within the PCell's 10 nm snap of 5 and 177 um
-    assert float(instance["s"].rstrip("u")) == pytest.approx(5, abs=0.015)
-    assert float(instance["d"].rstrip("u")) == pytest.approx(177, abs=0.015)
+    schematic = dict(re.findall(r"(\w+)=(\S+)", (ROOT / "design" / "coil_lg.spice").read_text()))
+    assert instance["nr_r"] == schematic["nr_r"]
+    # w, s and d within the PCell's 10 nm snap of the schematic's
+    for key in ("w", "s", "d"):
+        assert float(instance[key].rstrip("u")) == pytest.approx(float(schematic[key].rstrip("u")), abs=0.015)
     assert 5.0 < float(instance["ls"].rstrip("n")) < 5.9
     assert lines[4] == "cox_a LA sub_a 56.83f"
     assert lines[-1] == ".ends coil_lg"
