@@ -273,18 +273,29 @@ bench of ``signoff run signoff/lna.toml`` now simulates it, and "the sign-off ru
      - Magic's extraction has no inductor device and sees the kit's spiral as one conductor, so
        LVS fails against a two-pin coil and a simulated extraction shorts Ld.
      - Breaks the drawn coils
-     - The drawn coils get their own configuration with an extracted netlist of the project's,
-       the coil model between LA and LB with Magic's capacitance of the spiral.
-     - Not built yet: the coils are the specification's lumped models, and signoff/pending lists
-       the drawn coils under its key drawn-coil.
+     - The drawn coils have their own configuration, signoff/coils.toml (kind analog), whose
+       ``extracted`` netlist per cell is written by layout/coil_model.py from the cell's GDS: the
+       coil model between LA and LB (design/inductor2.spice) with Magic's capacitance of the
+       spiral from LA and LB to substrate nodes. Each schematic names inductor2 with the PCell's
+       parameters, which the kit's KLayout deck extracts as an inductor device.
+     - ``signoff run signoff/coils.toml`` in the ``make signoff`` run here: DRC, LVS and
+       extraction pass for coil_lg, coil_ls and coil_ld, and rows l and q at every corner (model
+       from the drawn geometry). Fault coil_lg_turn_short (three turns drawn and netlisted) fails
+       row l_lg at 3.09 to 3.26 nH; fault coil_lg_drawn_short (three turns drawn, four in the
+       schematic) fails LVS on nr_r.
    * - DR24
      - A drawn coil's own 100 to 300 fF lands on g_in, s1 and d2 and pulls the tank and the input
        match off centre, so one Cd cannot centre both the lumped and the drawn coils.
      - Risk to the drawn-coil variant
-     - The drawn-coil amplifier becomes its own variant with a load cell re-centred on it and Lg
-       and Ls re-set; the sign-off of record keeps the lumped coils and its own Cd.
-     - Not built yet, with DR23 (signoff/pending, drawn-coil). The lumped-coil sign-off of record
-       keeps its tank centred: row tank_f0, 2.4407 GHz at tt.
+     - The amplifier on drawn coils is its own variant (design/lna_drawn.spice) with its own load
+       cell, lna_load_drawn, drawn by layout/lna_load.tcl with Cd re-centred (15.6 um square), and
+       Ls re-set for its match by a sweep of its diameter (245 um, 2.04 nH). The sign-off of record
+       keeps the lumped coils and its own Cd.
+     - ``signoff run signoff/lna_drawn_coils.toml`` in the same run: tank_f0 2.436 GHz at tt, S11
+       -19.4 dB (ff_cold) to -24.8 dB, gain 18.3 dB (ss_hot) to 22.0 dB, NF 1.68 to 3.25 dB
+       (ss_hot), all rows met, drawn blocks extracted and coils from their models. The sign-off
+       of record keeps its tank at 2.4407 GHz at tt. ``signoff run signoff/lna_load.toml``: DRC,
+       LVS and extraction of lna_load_drawn pass.
 
 Noise breakdown at tt
 ---------------------

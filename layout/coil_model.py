@@ -13,6 +13,7 @@ TOPMETAL1 = (126, 0)
 TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 TOPMETAL2_TEXT = (134, 25)
+KEEP_OUT = (27, 0)
 METALS = {TOPMETAL2: "TopMetal2", TOPMETAL1: "TopMetal1"}
 PORTS = ("LA", "LB")
 
@@ -116,8 +117,12 @@ def build(gds, magic):
     vias = [[box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu]
             for box in (polygon.bbox() for polygon in region(layout, cell, TOPVIA2).each())]
     metal = (region(layout, cell, TOPMETAL2) + region(layout, cell, TOPMETAL1)).merged()
-    return coil.model(cell.name, pieces, coil.via_arrays(vias), ports, magic_capacitance(magic),
-                      metal.area() * layout.dbu ** 2)
+    keep_out = region(layout, cell, KEEP_OUT).bbox()
+    if keep_out.empty():
+        raise ModelError(f"{gds}: no keep-out ({KEEP_OUT[0]}/{KEEP_OUT[1]}) in {cell.name}")
+    model = coil.model(cell.name, pieces, coil.via_arrays(vias), ports, magic_capacitance(magic),
+                       metal.area() * layout.dbu ** 2)
+    return model, (keep_out.width() * layout.dbu, keep_out.height() * layout.dbu)
 
 
 def main():
@@ -126,7 +131,7 @@ def main():
         return 2
     gds, magic, output = (Path(argument) for argument in sys.argv[1:])
     try:
-        model = build(gds, magic)
+        model, keep_out = build(gds, magic)
     except ModelError as problem:
         print(f"coil_model: {problem}", file=sys.stderr)
         return 1
@@ -135,7 +140,7 @@ def main():
         return 1
 
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(coil.netlist(model, sys.argv[1]))
+    output.write_text(coil.netlist(model, sys.argv[1], keep_out))
     print(f"coil_model: {model.name}: L {model.inductance * 1e9:.3f} nH ({model.deviation * 100:+.1f}% from "
           f"{model.current_sheet * 1e9:.3f} nH), Rdc {model.ladder.rdc:.2f} ohm, R {model.rac:.2f} ohm and "
           f"Q {model.quality:.1f} at 2.44 GHz -> {output}")

@@ -691,14 +691,17 @@ def pcell_parameters(spiral):
             "nr_r": str(spiral.turns)}
 
 
-def netlist(coil, source):
-    series, branch = coil.ladder, coil.branch
-    pcell = " ".join(f"{key}={value}" for key, value in pcell_parameters(coil.spiral).items())
+def netlist(coil, source, keep_out):
+    """The coil's netlist; keep_out is the width and height of its keep-out in um."""
+    series, branch, spiral = coil.ladder, coil.branch, coil.spiral
+    pcell = " ".join(f"{key}={value}" for key, value in pcell_parameters(spiral).items())
     return "\n".join([
         f"* {coil.name}: model of the drawn spiral, written by layout/coil_model.py from {source}",
         f"* L {coil.inductance * 1e9:.3f} nH from {coil.segment_count} segments (current-sheet expression "
         f"{coil.current_sheet * 1e9:.2f} nH, {coil.deviation * 100:+.1f}%; the turns without their leads "
         f"{coil.turns_inductance * 1e9:.3f} nH); Rdc {series.rdc:.2f} ohm; Magic {coil.magic * 1e15:.1f} fF",
+        f"* {spiral.turns} turns of {spiral.width:.2f} um at {spiral.space:.2f} um, inner {spiral.inner:.2f} um and "
+        f"outer {spiral.outer:.2f} um flat to flat; keep-out {keep_out[0]:.2f} x {keep_out[1]:.2f} um",
         f".subckt {coil.name} LA LB vss",
         f"xl1 LA LB vss inductor2 {pcell} ls={series.ls * 1e9:.4g}n rdc={series.rdc:.4g} "
         f"rskin={series.rskin:.4g} lskin={series.lskin * 1e9:.4g}n cs={coil.cs * 1e15:.3g}f",

@@ -260,16 +260,17 @@ def test_model_of_coil_lg(python_exe, drawn, tmp_path):
     assert len(result.stdout.splitlines()) == 1
 
     lines = output.read_text().splitlines()
-    assert lines[2] == ".subckt coil_lg LA LB vss"
-    assert lines[3].startswith("xl1 LA LB vss inductor2 ")
-    instance = dict(re.findall(r"(\w+)=(\S+)", lines[3]))
+    assert re.fullmatch(r"\* 4 turns of 10.00 um at .* keep-out \d+\.\d\d x \d+\.\d\d um", lines[2])
+    assert lines[3] == ".subckt coil_lg LA LB vss"
+    assert lines[4].startswith("xl1 LA LB vss inductor2 ")
+    instance = dict(re.findall(r"(\w+)=(\S+)", lines[4]))
     schematic = dict(re.findall(r"(\w+)=(\S+)", (ROOT / "design" / "coil_lg.spice").read_text()))
     assert instance["nr_r"] == schematic["nr_r"]
     # w, s and d within the PCell's 10 nm snap of the schematic's
     for key in ("w", "s", "d"):
         assert float(instance[key].rstrip("u")) == pytest.approx(float(schematic[key].rstrip("u")), abs=0.015)
     assert 5.0 < float(instance["ls"].rstrip("n")) < 5.9
-    assert lines[4] == "cox_a LA sub_a 56.83f"
+    assert lines[5] == "cox_a LA sub_a 56.83f"
     assert lines[-1] == ".ends coil_lg"
 
 

@@ -127,3 +127,25 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 ## Run time
 
 **The extracted fingers made CI cost 208 core-minutes.** With the load and buffer drawn and the linearity benches added, a clean-clone CI run (commit 87e996a) took 30.2 minutes on 8 cores and 208 core-minutes of simulation (iip3 82.5, wake 67.0, compression 48.3), and an iip3 corner took 14.5 to 21.4 minutes, against 150 core-minutes and 5 minutes a corner. The wake record had already been cut to 420 ns after enable. The cause was the netlist, not the benches: Magic writes every 4 um finger as its own transistor (411 in the core and the buffer), and on 4 ns of the iip3 deck at tt ngspice spent 4.0 s of 5.9 s loading the matrix, that is, evaluating PSP once per finger per Newton iteration, and 0.08 s solving it. KLU in place of Sparse changed nothing, and tmax and the 100 ns windows are fixed by the bench's definition. layout/pex.py merges identical parallel fingers into one instance with m (47 instances), which gives the same circuit (every saved node within 1 nV on those 4 ns) at 0.71 s. With the merged netlists and the compression bench at 10 ps, a clean-clone CI run (commit a857a31) took 8.8 minutes on 8 cores and 39.3 core-minutes of simulation, and a linearity corner at most 2.8 minutes (README, Running it). The mismatch samples changed, because a merged group draws one offset for its m fingers.
+
+## Drawn coils
+
+**The first coils broke GFil.i.** Three turns of 15 um around holes of 285 and 310 um gave keep-outs of 455 and 480 um, and the kit's DRC limits the bounding box of the fill keep-out to 400 um. The keep-out is the TopMetal2 octagon plus about 60 um, so the octagon must stay under about 340 um. Lg and Ld now have four turns of 10 um around the smallest holes that four turns allow, and Ls two turns of 20 um.
+
+**The tie's pin stuck out of its metal.** The vss pin box on the substrate tie was 8 um wide over 7.72 um of Metal1, which Pin.e refuses. The pin now takes the tie's own Metal1 outline.
+
+**The PCell's diagonals sit 4 nm inside TM2.bR.** With s = 5 um, layout/kitrules.py found 6, 2 and 6 places where the 45-degree edges of neighbouring turns lie 4.996 um apart, under the 5 um that turns wider than 5 um need. The kit's deck does not hold that rule. Every coil now asks s = 5.01 um, and the script finds none.
+
+**LVS takes the PCell's parameters and nothing else.** A schematic instance with an inductance added to w, s, d and nr_r failed LVS, and one with an ideal L failed as an ideal element. The coil cells name inductor2 with the PCell's four parameters, and the model's values ride on the extracted netlist's instance only.
+
+**The oxide capacitance hid inside the model.** With the oxide capacitors inside the inductor2 subcircuit, the extraction check counted 0 fF against Magic's 114 fF. The capacitors now stand in each coil's netlist, from LA and LB to substrate nodes, where the check counts them.
+
+**signoff's extraction refuses the spiral.** `signoff extract` of a coil cell stops with "Magic can't extract the inductor2", so Magic's capacitance could not come from it. layout/coil_extract.tcl runs Magic on the coil's GDS alone, which sees LA and LB as one net and gives its capacitance to vss (114 fF for coil_lg).
+
+**One deck could not serve both top levels.** An `.if` on a deck parameter fails in ngspice, which looks up every subcircuit in both branches, so the deck of the sign-off of record would have needed the drawn coils' cells. Naming the drawn top level as a cell of the drawn-coil configuration made signoff take every block under it from its schematic. The noise, sparam and tank benches are now a shared body (benches/*_rig.inc) with one short deck per top level.
+
+**The turn-short fault could not reach row l_lg.** With three turns in the layout and four in the schematic, signoff refused to simulate the coil netlist, since it no longer matched its schematic, so the row gave no value rather than a fail. That case is now its own fault, caught by LVS, and the fault for row l_lg draws and netlists three turns together.
+
+**The model's own check stopped the fault's build.** The model first refused any coil more than 5% off the current-sheet expression, and the three-turn coil_lg came out 5.3% under, so the fault's build failed before any row ran. The 5% check now holds the product's three coils in tests/test_coil.py, and the model refuses only a figure more than 15% off, which means the path was misread.
+
+**The tank came out at 2.52 GHz.** coil_ld is 5.84 nH, under the lumped 6 nH, and the first Cd of lna_load_drawn (14.6 um square) had been sized for the spirals' capacitance alone. Cd of 15.6 um square puts the tank at 2.436 GHz (bench tank of signoff/lna_drawn_coils.toml at tt, `signoff sim`).
