@@ -36,7 +36,8 @@ TIE_WIDTH = 2.0
 
 def coil_lg(make):
     # Lg just above the smallest hole that four turns allow (177.01 um). Turns of 10 um keep Q
-    # above 7.5 at ss_hot, and the keep-out stays under the 400 um of GFil.i.
+    # above 7.5 at ss_hot. Turns of 11 um raise it to 8.3 but add 0.37 nH, which costs more in
+    # the match than the Q gives (NF 3.40 against 3.36 dB at ss_hot).
     return make("coil_lg", turns=4, width=10, space=5.01, diameter=178)
 
 

@@ -1,5 +1,6 @@
 """Lumped model of a drawn spiral inductor from its polygons: partial inductances, skin ladder, parasitics."""
 
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -570,28 +571,53 @@ def resistance(parts, via_counts, frequency=None):
 class Ladder:
     ls: float
     rdc: float
-    rskin: float
-    lskin: float
+    sections: list
+
+    def impedance(self, frequency):
+        omega = 2 * math.pi * frequency
+        return 1j * omega * self.ls + self.rdc + sum(1 / (1 / r + 1 / (1j * omega * l)) for r, l in self.sections)
 
 
-def ladder(inductance, rdc, rac, rac_double, frequency=DESIGN_HZ):
-    """Series branch j w ls + rdc + (rskin || j w lskin) that has Re Z = rac at frequency and
-    rac_double at twice it, and Im Z / w = inductance at frequency.
+# The ladder holds the strip formula over 0.5 to 10 GHz, because the corners scale every
+# resistor of the series branch by 0.51 (ff_cold) to 1.61 (ss_hot), which acts as a shift of
+# the frequency by that factor: 1 to 5 GHz at every corner falls inside.
+SKIN_BAND_HZ = (0.5e9, 10e9)
+SKIN_POINTS = 60
+SKIN_TIME_CONSTANTS = np.geomspace(1e-12, 1e-9, 40)
 
-    With x = w lskin / rskin, the parallel pair adds rskin x^2 / (1 + x^2) to Re Z and
-    lskin / (1 + x^2) to L; the ratio of the two excess resistances fixes x.
+
+def ladder(inductance, resistance_at, frequency=DESIGN_HZ):
+    """Series branch j w ls + rdc + sum of (r_k || j w l_k), k = 1, 2, that follows the
+    resistance resistance_at(f) over SKIN_BAND_HZ and has Im Z / w = inductance at frequency.
+
+    Each section adds r x^2 / (1 + x^2) to Re Z, x = w l / r, which is linear in r for a fixed
+    time constant l / r. We take the pair of time constants from a grid whose least-squares
+    resistances give the smallest worst relative error.
     """
-    excess, excess_double = rac - rdc, rac_double - rdc
-    if not 0 < excess < excess_double < 4 * excess:
-        raise CoilError(f"AC resistances {rac:.4g} and {rac_double:.4g} ohm over {rdc:.4g} ohm DC "
-                        "fit no skin ladder")
-    x2 = (4 * excess - excess_double) / (4 * (excess_double - excess))
-    rskin = excess * (1 + x2) / x2
-    lskin = math.sqrt(x2) * rskin / (2 * math.pi * frequency)
-    ls = inductance - lskin / (1 + x2)
+    rdc = resistance_at(0)
+    band = np.geomspace(*SKIN_BAND_HZ, SKIN_POINTS)
+    excess = np.array([resistance_at(f) for f in band]) - rdc
+    if not np.all(excess > 0):
+        raise CoilError(f"an AC resistance over {rdc:.4g} ohm DC that does not rise with frequency")
+    omega = 2 * math.pi * band
+
+    best = None
+    for first, second in itertools.combinations(SKIN_TIME_CONSTANTS, 2):
+        shares = np.stack([(omega * tau) ** 2 / (1 + (omega * tau) ** 2) for tau in (first, second)], axis=1)
+        ohms = np.linalg.lstsq(shares / excess[:, None], np.ones_like(excess), rcond=None)[0]
+        if np.any(ohms <= 0):
+            continue
+        error = np.max(np.abs(shares @ ohms / excess - 1))
+        if best is None or error < best[0]:
+            best = (error, [(r, r * tau) for r, tau in zip(ohms, (first, second))])
+    if best is None:
+        raise CoilError("no skin ladder fits the AC resistance")
+
+    series = Ladder(0.0, rdc, best[1])
+    ls = inductance - series.impedance(frequency).imag / (2 * math.pi * frequency)
     if ls <= 0:
-        raise CoilError(f"the skin ladder takes {lskin / (1 + x2) * 1e9:.3g} nH of {inductance * 1e9:.3g} nH")
-    return Ladder(ls, rdc, rskin, lskin)
+        raise CoilError(f"the skin ladder takes more than the {inductance * 1e9:.3g} nH of the coil")
+    return Ladder(ls, rdc, best[1])
 
 
 # capacitance
@@ -672,9 +698,8 @@ def model(name, pieces, arrays, ports, magic, metal_area):
         raise CoilError(f"{name}: {inductance * 1e9:.3f} nH from the segments but "
                         f"{expected * 1e9:.3f} nH from the current-sheet expression")
 
-    rdc = resistance(parts, path.via_counts)
     rac = resistance(parts, path.via_counts, DESIGN_HZ)
-    series = ladder(inductance, rdc, rac, resistance(parts, path.via_counts, 2 * DESIGN_HZ))
+    series = ladder(inductance, lambda frequency: resistance(parts, path.via_counts, frequency or None))
     cs = crossunder_area(path) * OVERLAP_F_PER_UM2
     return CoilModel(name, spiral, inductance, len(parts), turns_inductance, expected, series, rac, cs,
                      magic, substrate(magic, metal_area))
@@ -704,7 +729,8 @@ def netlist(coil, source, keep_out):
         f"outer {spiral.outer:.2f} um flat to flat; keep-out {keep_out[0]:.2f} x {keep_out[1]:.2f} um",
         f".subckt {coil.name} LA LB vss",
         f"xl1 LA LB vss inductor2 {pcell} ls={series.ls * 1e9:.4g}n rdc={series.rdc:.4g} "
-        f"rskin={series.rskin:.4g} lskin={series.lskin * 1e9:.4g}n cs={coil.cs * 1e15:.3g}f",
+        + " ".join(f"rskin{k}={r:.4g} lskin{k}={l * 1e9:.4g}n" for k, (r, l) in enumerate(series.sections, 1))
+        + f" cs={coil.cs * 1e15:.3g}f",
         f"cox_a LA sub_a {branch.cox * 1e15:.4g}f",
         f"cox_b LB sub_b {branch.cox * 1e15:.4g}f",
         f"rsub_a sub_a vss {branch.rsub:.0f}",

@@ -170,17 +170,20 @@ def test_via_junction():
 
 # resistance and parasitics
 
-def test_ladder_meets_its_points():
-    inductance, rdc, rac, rac_double = 5.5e-9, 4.0, 7.5, 9.5
-    series = coil.ladder(inductance, rdc, rac, rac_double)
-    for frequency, resistance in ((coil.DESIGN_HZ, rac), (2 * coil.DESIGN_HZ, rac_double)):
-        omega = 2 * math.pi * frequency
-        impedance = 1j * omega * series.ls + series.rdc + 1 / (1 / series.rskin + 1 / (1j * omega * series.lskin))
-        assert impedance.real == pytest.approx(resistance, rel=1e-9)
-        if frequency == coil.DESIGN_HZ:
-            assert impedance.imag / omega == pytest.approx(inductance, rel=1e-9)
+def test_ladder_follows_the_strip_formula():
+    inductance, rdc = 5.5e-9, 4.0
+    strip = coil.METALS["TopMetal2"]
+
+    def resistance_at(frequency):
+        return rdc * (coil.skin_factor(frequency, strip) if frequency else 1.0)
+
+    series = coil.ladder(inductance, resistance_at)
+    assert len(series.sections) == 2
+    assert series.impedance(coil.DESIGN_HZ).imag / (2 * math.pi * coil.DESIGN_HZ) == pytest.approx(inductance, rel=1e-9)
+    for frequency in np.geomspace(*coil.SKIN_BAND_HZ, 25):
+        assert series.impedance(frequency).real == pytest.approx(resistance_at(frequency), rel=0.03)
     with pytest.raises(coil.CoilError):
-        coil.ladder(inductance, rdc, rac, rac)
+        coil.ladder(inductance, lambda frequency: rdc)
 
 
 def test_skin_factor():
