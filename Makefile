@@ -64,10 +64,14 @@ pex: layout
 kitrules: layout coils
 	for gds in $(GDS) $(COIL_GDS); do $(PYTHON_EXE) layout/kitrules.py $$gds || exit 1; done
 
-# the README's pictures of the drawn blocks
-layout-plot: layout
+# the README's and the datasheet's pictures of the drawn blocks and coils; the coils at a third
+# of the width, so the three stand side by side
+layout-plot: layout coils
 	for cell in $(DRAWN); do \
 		$(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
+	for coil in $(COILS); do \
+		$(PYTHON_EXE) layout/plot_layout.py --width 300 build/layout/$$coil.gds doc/$${coil}_layout.png || exit 1; \
 	done
 
 # every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR stop the job
@@ -97,9 +101,10 @@ optima: venv pex
 # Runs outside the nominal enable sequence (datasheet/lna.toml) at tt, with enable without the
 # wake pulse at ss_cold too, then doc/datasheet.md, its plots and the README's results table
 # from the last `make signoff`; not part of CI. Without the pulse the gain settles late, so that
-# record runs 1 us after enable.
+# record runs 1 us after enable. The section on the drawn coils reads the geometry from the heads
+# of build/coils/*.spice, which must hold the models that the last sign-off simulated.
 DATASHEET_SIM := signoff sim datasheet/lna.toml
-datasheet: venv pex
+datasheet: venv pex coils
 	$(DATASHEET_SIM) enable_only --corner tt,ss_cold --samples 0 --at wake_on=0 --at record=1u --out build/datasheet/no_wake
 	$(DATASHEET_SIM) retoggle --corner tt --samples 0 --out build/datasheet/retoggle
 	$(DATASHEET_SIM) pdown_bias --corner tt --samples 0 --at bias_on=1 --out build/datasheet/pdown_bias

@@ -21,11 +21,15 @@ foreach coil lg ls ld
   let l_$coil = imag(z_$coil) / omega * 1e9
   let q_$coil = imag(z_$coil) / real(z_$coil)
   let r_$coil = real(z_$coil)
+end
+set filetype=ascii
+write coil.raw l_lg q_lg r_lg l_ls q_ls r_ls l_ld q_ld r_ld
+
+* each measure takes its vector's name, so the sweep is written first
+foreach coil lg ls ld
   meas ac l_$coil find l_$coil at=2.44g
   meas ac q_$coil find q_$coil at=2.44g
   meas ac r_$coil find r_$coil at=2.44g
 end
-set filetype=ascii
-write coil.raw l_lg q_lg r_lg l_ls q_ls r_ls l_ld q_ld r_ld
 .endc
 .end

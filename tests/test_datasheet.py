@@ -232,6 +232,16 @@ def test_template_is_filled_and_its_prose_refilled():
     assert table == "| a | b |\n|---|---|\n"
 
 
+def test_list_items_are_refilled_at_their_depth():
+    text = ("- The coils are lumped models with ${loss} ohm of\n  series loss per nH.\n"
+            "- The drawn coils' models:\n  - L is the sum of the partial inductances of centerline filaments "
+            "in one plane. No EM solver is\n    run.\n")
+    lines = datasheet.wrapped(datasheet.fill(text, {"loss": "2"})).splitlines()
+    assert lines[0] == "- The coils are lumped models with 2 ohm of series loss per nH."
+    assert lines[2].startswith("  - L is the sum") and lines[3] == "    run."
+    assert max(len(line) for line in lines) <= 100
+
+
 def test_placeholder_without_a_value_fails():
     with pytest.raises(PostError, match="no value for the placeholder corner"):
         datasheet.fill(TEMPLATE, {"settle_ns": "52.0", "table": ""})
@@ -255,6 +265,7 @@ def test_the_template_and_the_sections_agree():
     names = set(string.Template(text).get_identifiers())
     assert string.Template(text).is_valid()
     assert {"run_name", "no_wake_table", "no_wake_verdict", "unbudgeted_table", "unbudgeted_fit"} <= names
+    assert {"coil_geometry_table", "coil_table", "amplifier_table", "drawn_finding"} <= names
 
 
 # the sweep's optima, within the coil budget and without it
@@ -334,3 +345,111 @@ def test_extracted_run_needs_every_drawn_block(tmp_path):
         datasheet.extracted_blocks(netlists(tmp_path / "mixed", ["lna_core", "lna_buffer"], ["lna_load"]))
     with pytest.raises(PostError, match="lna_buffer"):
         datasheet.extracted_blocks(netlists(tmp_path / "missing", ["lna_core", "lna_load"], []))
+
+
+# the drawn coils
+
+COIL_HEADER = """* coil_ld: model of the drawn spiral, written by layout/coil_model.py from build/layout/coil_ld.gds
+* L 5.750 nH from 61 segments (current-sheet expression 6.00 nH, -4.2%; the turns without their leads 5.579 nH); Rdc 4.30 ohm; Magic 117.5 fF
+* 4 turns of 10.00 um at 5.02 um, inner 186.00 um and outer 296.12 um flat to flat; keep-out 356.14 x 356.14 um
+.subckt coil_ld LA LB vss
+xl1 LA LB vss inductor2 w=10u s=5.01u d=186u nr_r=4 ls=5.55n rdc=4.301 rskin1=8 lskin1=0.23n rskin2=2.3 lskin2=0.94n cs=11.7f
+cox_a LA sub_a 58.77f
+cox_b LB sub_b 58.77f
+rsub_a sub_a vss 1734
+csub_a sub_a vss 29.9f
+rsub_b sub_b vss 1734
+csub_b sub_b vss 29.9f
+.ends coil_ld
+"""
+
+
+def test_coil_header_gives_the_geometry(tmp_path):
+    path = tmp_path / "coil_ld.spice"
+    path.write_text(COIL_HEADER)
+    header = datasheet.coil_header(path, "coil_ld")
+    assert (header.turns, header.width_um, header.space_um, header.gap_um) == (4, 10.0, pytest.approx(5.01), 5.02)
+    assert (header.inner_um, header.outer_um, header.keep_out_um) == (186.0, 296.12, (356.14, 356.14))
+    assert (header.inductance_nh, header.current_sheet_nh, header.deviation_percent) == (5.75, 6.0, -4.2)
+    assert header.body.splitlines()[0] == ".subckt coil_ld LA LB vss"
+    assert datasheet.skin_sections({"coil_ld": header}) == 2
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("; keep-out 356.14 x 356.14 um", ""), "no keep-out"),
+    (("* 4 turns of", "* four turns of"), "no geometry line"),
+    (("d=186u", "d=196u"), "disagree with the PCell parameters"),
+    (("coil_ld:", "coil_lg:"), "names coil_lg"),
+])
+def test_coil_header_short_of_a_figure_fails(tmp_path, edit, message):
+    path = tmp_path / "coil_ld.spice"
+    path.write_text(COIL_HEADER.replace(*edit))
+    with pytest.raises(PostError, match=message):
+        datasheet.coil_header(path, "coil_ld")
+
+
+COIL_LOG = """l_lg                =  5.570218e+00
+q_lg                =  1.062776e+01
+r_lg                =  8.035264e+00
+l_ls                =  2.039274e+00
+q_ls                =  1.277958e+01
+r_ls                =  2.446407e+00
+l_ld                =  5.841572e+00
+q_ld                =  1.080197e+01
+r_ld                =  8.290797e+00
+"""
+
+
+def coil_folder(folder, raw, log=COIL_LOG):
+    folder.mkdir()
+    (folder / datasheet.COIL_RAW).write_text((CASES / raw).read_text())
+    (folder / "run.log").write_text(log)
+    return folder
+
+
+def test_coil_sweep_is_read_and_held_to_the_run_log(tmp_path):
+    frequency, curves = datasheet.coil_sweep(coil_folder(tmp_path / "tt", "datasheet_coil.raw"))
+    assert list(frequency) == [1e9, 2.44e9, 5e9]
+    assert curves["l_lg"][1] == 5.570218 and curves["q_ld"][2] == 16.29437
+    assert set(curves) == {f"{kind}_{coil}" for kind in "lqr" for coil in ("lg", "ls", "ld")}
+
+
+def test_coil_raw_without_a_sweep_fails(tmp_path):
+    with pytest.raises(PostError, match="l_lg is not positive at 2 of 3 points; the file holds no sweep"):
+        datasheet.coil_sweep(coil_folder(tmp_path / "tt", "datasheet_coil_no_sweep.raw"))
+
+
+def test_coil_raw_of_another_run_fails(tmp_path):
+    folder = coil_folder(tmp_path / "tt", "datasheet_coil.raw", COIL_LOG.replace("1.062776e+01", "1.085547e+01"))
+    with pytest.raises(PostError, match="q_lg at 2.44 GHz.*not of one run"):
+        datasheet.coil_sweep(folder)
+
+
+def test_metal_sheet_follows_the_kit_resistor_corner(tmp_path):
+    model = tmp_path / "inductor2.spice"
+    model.write_text(".param metal = {1 + 3.5e-3 * (rsh_rppd - 260) / 26 / 11e-3}\n"
+                     "r1 n1 n2 {rdc * metal} tc1=3.8e-3\nr2 n2 lb {rskin1 * metal} tc1=3.8e-3\n")
+    library = tmp_path / "cornerRES.lib"
+    library.write_text(".LIB res_typ\n  .param rsh_rppd  = 260.0\n.ENDL res_typ\n"
+                       ".LIB res_wcs\n  .param rsh_rppd  = 286.0\n.ENDL res_wcs\n")
+    (tmp_path / "run.sp").write_text(f".lib {library} res_wcs\n")
+    law = datasheet.metal_law(model)
+    assert law.tc1 == 3.8e-3
+    assert law.at(datasheet.kit_parameter(tmp_path, "cornerRES.lib", "rsh_rppd")) == pytest.approx(14.5e-3)
+    model.write_text(model.read_text().replace("tc1=3.8e-3\nr2", "tc1=3.9e-3\nr2"))
+    with pytest.raises(PostError, match="2 values of tc1"):
+        datasheet.metal_law(model)
+
+
+def test_lumped_coils_come_from_the_deck(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".subckt coil a b l=1n\nl1 a mid {l}\nr1 mid b {2e9*l}\n.ends coil\n"
+                    ".subckt lna rfin rfout en wake iref vdd vss\nxlg rfin g_in coil l=5.51n\n"
+                    "xls s1 vss coil l=1.95n\nxld vdd d2 coil l=6n\n.ends lna\n")
+    inductance, loss = datasheet.lumped_coils(deck)
+    assert inductance == {"coil_lg": pytest.approx(5.51e-9), "coil_ls": pytest.approx(1.95e-9),
+                          "coil_ld": pytest.approx(6e-9)}
+    assert loss == 2e9
+    deck.write_text(deck.read_text().replace("xld vdd d2 coil l=6n", "xld vdd d2 vss coil_ld"))
+    with pytest.raises(PostError, match="no lumped coil xld"):
+        datasheet.lumped_coils(deck)
