@@ -280,8 +280,8 @@ bench of ``signoff run signoff/lna.toml`` now simulates it, and "the sign-off ru
        parameters, which the kit's KLayout deck extracts as an inductor device.
      - ``signoff run signoff/coils.toml`` in the ``make signoff`` run here: DRC, LVS and
        extraction pass for coil_lg, coil_ls and coil_ld, and rows l and q at every corner (model
-       from the drawn geometry). Fault coil_lg_turn_short (three turns drawn and netlisted) fails
-       row l_lg at 3.09 to 3.26 nH; fault coil_lg_drawn_short (three turns drawn, four in the
+       from the drawn geometry), the least Q 7.62 (coil_lg at ss_hot). Fault coil_lg_turn_short (three turns drawn and netlisted) fails
+       row l_lg at 3.13 to 3.22 nH; fault coil_lg_drawn_short (three turns drawn, four in the
        schematic) fails LVS on nr_r.
    * - DR24
      - A drawn coil's own 100 to 300 fF lands on g_in, s1 and d2 and pulls the tank and the input
@@ -291,8 +291,8 @@ bench of ``signoff run signoff/lna.toml`` now simulates it, and "the sign-off ru
        cell, lna_load_drawn, drawn by layout/lna_load.tcl with Cd re-centred (15.6 um square), and
        Ls re-set for its match by a sweep of its diameter (245 um, 2.04 nH). The sign-off of record
        keeps the lumped coils and its own Cd.
-     - ``signoff run signoff/lna_drawn_coils.toml`` in the same run: tank_f0 2.436 GHz at tt, S11
-       -19.4 dB (ff_cold) to -24.8 dB, gain 18.3 dB (ss_hot) to 22.0 dB, NF 1.68 to 3.25 dB
+     - ``signoff run signoff/lna_drawn_coils.toml`` in the same run: tank_f0 2.439 GHz at tt, S11
+       -20.1 dB (ff_cold) to -25.4 dB, gain 18.0 dB (ss_hot) to 22.0 dB, NF 1.69 to 3.36 dB
        (ss_hot), all rows met, drawn blocks extracted and coils from their models. The sign-off
        of record keeps its tank at 2.4407 GHz at tt. ``signoff run signoff/lna_load.toml``: DRC,
        LVS and extraction of lna_load_drawn pass.

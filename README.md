@@ -37,6 +37,9 @@ wake ─ replica leg (16 x MB at g1, PMOS mirror)     en ─ power-down pulls on
 | mixer_pair | design/mixer_pair.spice | the next stage's input pair as a load, on its own supply |
 | coil | design/coil.spice | Lg 5.51 nH, Ls 1.95 nH and Ld 6 nH, each with 2 ohm/nH (Q 7.5 at 2.4 GHz) |
 | lna | design/lna.spice | top level with the three coils |
+| coil_lg, coil_ls, coil_ld | design/coil_lg.spice (and ls, ld), layout/coils.py, design/inductor2.spice | Lg, Ls and Ld drawn as the kit's octagonal spiral, with a model from their geometry (see Drawn coils) |
+| lna_load_drawn | design/lna_load_drawn.spice, layout/lna_load.tcl | lna_load with Cd 15.6 um square, for the amplifier on drawn coils; drawn, 20 x 16 um |
+| lna (drawn coils) | design/lna_drawn.spice | top level on the drawn coils and lna_load_drawn |
 
 M1's drain current is held at 2.0 mA by a wide-swing cascode mirror. MBK, a copy of M2 at 1/40,
 sits on the diode MB, so MB sees M1's Vds at every corner, and vc comes from a small stack one
@@ -104,6 +107,9 @@ the output is AC-coupled through Cc and the amplifier is nearly unilateral, so m
 The wake bench also prints the time after enable at which the mixer gate's DC level, taken as a
 mean over whole tone periods, is within 10 mV of its final value (t_dc_ns): 38.9 ns at tt and
 65.0 ns at ss_cold, its worst corner, in the same run.
+
+The amplifier on drawn coils has its own configuration and its results are in the datasheet
+(see Drawn coils below).
 
 What is still open stands in signoff/pending, which CI prints. The design review and its runs are
 in doc/design_review.rst, the failures met on the way in doc/design_failures.md, and the
@@ -188,10 +194,52 @@ layout/kitrules.py measures two kit rules that the sign-off deck does not hold o
 LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing
 beside wide lines on Metal1 to Metal5 and TopMetal2. It prints the count of each, fails on any,
 and runs in `make check` (`make kitrules`); tests/test_kitrules.py runs it on small GDS cases
-written by tests/cases/kitrule_cases.py. On each of the three drawn blocks both counts are 0. The kit's run_drc.py,
-run flat and deep on those cases, flagged a wide Metal3 line beside a narrow one but passed the
+written by tests/cases/kitrule_cases.py. On each drawn block, lna_load_drawn and the three coils
+both counts are 0. The kit's run_drc.py, run flat and deep on those cases, flagged a wide Metal3 line beside a narrow one but passed the
 cases with two wide lines too close together (Metal1, Metal2 and the 0.6 um plates), so for wide
 lines side by side the script is the only check.
+
+## Drawn coils
+
+The sign-off of record keeps the specification's lumped coils. Lg, Ls and Ld are also drawn, each
+as one cell from the kit's KLayout PCell inductor2 (an octagonal spiral on TopMetal2 with
+TopMetal1 crossunders), by layout/coils.py through `$PYTHON_EXE`'s klayout module. Lg and Ld
+have four turns of 10 um around holes of 178 and 186 um, Ls two turns of 20 um around 245 um, all
+at 5.01 um spacing, because the PCell's 45-degree edges come out 4 nm closer than its s and turns
+wider than 5 um need 5 um (TM2.bR, which layout/kitrules.py measures on every coil). Each
+keep-out stays under the 400 um that GFil.i allows. Ports LA and LB are TopMetal2 landings below
+the spiral, and a substrate tie labelled vss carries the oxide and substrate branches.
+
+The kit has no inductor model and Magic extracts no inductor, so `make coils` writes a model of
+each coil from its GDS. layout/coil_model.py reads the spiral's polygons and lna/coil.py turns
+them into one current path from LA to LB, sums the partial self and mutual inductances of its
+straight segments (closed forms for parallel and meeting filaments, Gauss-Legendre elsewhere), and
+compares the sum with the current-sheet expression for an octagonal spiral from "Simple Accurate
+Expressions for Planar Spiral Inductances" (the three coils lie 3.7 to 4.2% under it, and
+tests/test_coil.py holds them within 5%). The series resistance comes from squares at the kit's
+sheet resistances and the skin effect in the metal's thickness (SG13G2 Process Specification,
+sections 2.13 and 2.16), as a two-section R-L ladder (design/inductor2.spice) whose resistors
+follow the corner's sheet resistance and the temperature, so it is noisy at the circuit
+temperature. The crossunder capacitance comes from their overlap (section 2.17), the oxide
+capacitance from Magic's extraction of the coil alone (layout/coil_extract.tcl), split half to
+each port, and the substrate under each half is a disc with its spreading resistance and
+capacitance at 50 ohm cm. Every coil figure is an estimate of this model: no EM solver is on the
+machine.
+
+signoff/coils.toml (kind analog) signs off the three coil cells: DRC, LVS (the kit's KLayout deck
+extracts inductor2 as a device with the PCell's parameters), the extraction check on the model
+netlists that `make coils` writes to build/coils/, and rows of L within 3% of its value at tt and Q
+at least 7.5 at 2.44 GHz at every corner. A coil drawn and netlisted with one turn fewer fails row
+l_lg, and one drawn with a turn fewer than its schematic fails LVS.
+
+The amplifier on drawn coils is a variant of its own: design/lna_drawn.spice with lna_load_drawn,
+whose Cd is re-centred on coil_ld and the spirals' capacitance on d2, and with Ls set for the
+input match by a sweep of its diameter. signoff/lna_drawn_coils.toml runs the noise, sparam and
+tank benches on it (decks benches/*_drawn.sp, which share their body with the sign-off of
+record's decks) with the rows nf, gain, s11, rollett_k and stability at every corner and
+tank_f0 at tt, at the specification's limits. The datasheet (Drawn coils) has the coils' L, R and
+Q at every corner, L and Q from 1 to 5 GHz, and the amplifier's NF, gain and S11 on drawn coils
+beside the sign-off of record.
 
 ## Running it
 
@@ -237,6 +285,8 @@ from the last `make` run. Neither is part of CI.
 | benches/wake.sp | transient from power-down to 420 ns after enable with a 1 mV tone, lna/wake.py | t_settle_ns, t_dc_ns, gain_db, rfout_dc_v, t_vc_ns, vc_v, p_mw |
 | benches/pdown.sp | 2 us transient with en low and the bench bias off | idd_ua |
 | benches/tank.sp | .ac of the impedance at d2 with every block in place | f0_ghz, q_tank, rp_ohm |
+| benches/noise_drawn.sp, sparam_drawn.sp, tank_drawn.sp | the three benches above on the amplifier on drawn coils (signoff/lna_drawn_coils.toml), sharing benches/*_rig.inc with them | as above |
+| benches/coil.sp | .ac 1 to 5 GHz of each coil's series branch, -1/Y12 (signoff/coils.toml) | l_lg, q_lg, r_lg, and the same for ls and ld |
 | benches/core_bias.sp | lna_core with its coils, 2 us from power-down (signoff/lna_core.toml) | id_ma, vc_mean |
 | benches/iip3.sp | three transients from the enabled operating point at 5 ps: two tones at 2.440 and 2.450 GHz at -45 and -35 dBm each, one tone at -35 dBm for the floor, lna/iip3.py | iip3_dbm, im3_slope, im3_floor_db |
 | benches/compression.sp | one 2.44 GHz tone stepped -40, -19, -16, -13, -10 dBm, 270 ns a step at 10 ps, lna/compression.py | ip1db_dbm, gain_small_db |

@@ -148,6 +148,6 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 
 **The model's own check stopped the fault's build.** The model first refused any coil more than 5% off the current-sheet expression, and the three-turn coil_lg came out 5.3% under, so the fault's build failed before any row ran. The 5% check now holds the product's three coils in tests/test_coil.py, and the model refuses only a figure more than 15% off, which means the path was misread.
 
-**The tank came out at 2.52 GHz.** coil_ld is 5.84 nH, under the lumped 6 nH, and the first Cd of lna_load_drawn (14.6 um square) had been sized for the spirals' capacitance alone. Cd of 15.6 um square puts the tank at 2.436 GHz (bench tank of signoff/lna_drawn_coils.toml at tt, `signoff sim`).
+**The tank came out at 2.52 GHz.** coil_ld is 5.84 nH, under the lumped 6 nH, and the first Cd of lna_load_drawn (14.6 um square) had been sized for the spirals' capacitance alone. Cd of 15.6 um square put the tank at 2.436 GHz (`signoff sim` of the tank bench of signoff/lna_drawn_coils.toml at tt, with the first skin ladder below), and at 2.439 GHz in the last sign-off run.
 
 **The first skin ladder read the hot corner's loss low.** One R-L section fitted at 2.44 and 4.88 GHz matched the strip formula there, but a corner scales the metal's resistance by 0.51 to 1.61, which moves the ladder along in frequency, and at ss_hot the design frequency falls to an equivalent 1.5 GHz, where that section read 10% under the formula. Q of coil_lg at ss_hot came out 8.36 against 7.62 once corrected. The ladder now has two sections fitted over 0.5 to 10 GHz, within 3% of the formula there (tests/test_coil.py).

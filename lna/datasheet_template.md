@@ -251,7 +251,7 @@ and ${tank_drawn} GHz on the drawn ones.
     effect between turns.
   - The sheet resistance follows the kit's rppd corner, ${sheet_range} mOhm/sq on TopMetal2 over
     the corners with ${sheet_typical} mOhm/sq at typical, and the temperature with a tc1 of
-    ${metal_tc1} ppm/K.
+    ${metal_tc1} ppm/K. TopMetal1 and the TopVia2 arrays take the same corner factor.
   - The crossunder capacitance is the overlap of TopMetal1 under TopMetal2 at ${overlap_af} aF/um².
   - The oxide capacitance is Magic's extraction of the spiral, split half to each end.
   - The substrate under each half is a disc of half the metal area, with the spreading
