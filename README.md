@@ -245,7 +245,7 @@ beside the sign-off of record.
 
 The project needs the `signoff` command on PATH (the project's sign-off, installed on the
 machine), ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, and in
-`$PYTHON_EXE` a Python with the klayout module. The Python packages (numpy, scipy, scikit-rf,
+`$PYTHON_EXE` a Python with the klayout and numpy modules. The Python packages (numpy, scipy, scikit-rf,
 matplotlib, pytest) install into build/venv.
 
 ```
