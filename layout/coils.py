@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 # the kit's PCell library and its API, as KLayout's own start-up adds them
@@ -123,7 +124,13 @@ def main():
     if not KIT_PYTHON.is_dir():
         print(f"coils: no kit PCell library at {KIT_PYTHON} (is PDK_ROOT set?)", file=sys.stderr)
         return 2
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's PCell library writes its preprocessed modules under fixed names in the
+    # temporary folder and deletes them, so two runs at once (fault builds) collide. Each run
+    # takes a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="coils-") as private:
+        tempfile.tempdir = private
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    tempfile.tempdir = None
 
     output = Path(sys.argv[1])
     output.mkdir(parents=True, exist_ok=True)

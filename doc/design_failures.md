@@ -151,3 +151,5 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 **The tank came out at 2.52 GHz.** coil_ld is 5.84 nH, under the lumped 6 nH, and the first Cd of lna_load_drawn (14.6 um square) had been sized for the spirals' capacitance alone. Cd of 15.6 um square put the tank at 2.436 GHz (`signoff sim` of the tank bench of signoff/lna_drawn_coils.toml at tt, with the first skin ladder below), and at 2.439 GHz in the last sign-off run.
 
 **The first skin ladder read the hot corner's loss low.** One R-L section fitted at 2.44 and 4.88 GHz matched the strip formula there, but a corner scales the metal's resistance by 0.51 to 1.61, which moves the ladder along in frequency, and at ss_hot the design frequency falls to an equivalent 1.5 GHz, where that section read 10% under the formula. Q of coil_lg at ss_hot came out 8.36 against 7.62 once corrected. The ladder now has two sections fitted over 0.5 to 10 GHz, within 3% of the formula there (tests/test_coil.py).
+
+**The two coil faults broke each other's build.** signoff builds the faults at the same time, and the kit's PCell library writes its preprocessed modules to fixed names in the temporary folder and deletes them after import, so one run's `make coils` found its file gone ("No such file or directory: '/tmp/via_stack_code_pre.py'") in one clean-clone CI run out of three. Four copies of layout/coils.py started at once failed 5 times in 12; with the library imported under a temporary folder of each run's own they failed none in 12.
