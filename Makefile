@@ -25,9 +25,10 @@ CELLS := $(DRAWN) lna_load_drawn
 COILS := coil_lg coil_ls coil_ld
 GDS := $(CELLS:%=build/layout/%.gds)
 COIL_GDS := $(COILS:%=build/layout/%.gds)
+NEED_PYTHON_EXE = @test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
+	$(NEED_PYTHON_EXE)
 	rm -f $(GDS)
 	mkdir -p build/layout
 	for cell in $(DRAWN); do \
@@ -38,7 +39,7 @@ layout:
 # The coils from the kit's KLayout PCell, and each one's model netlist from its GDS, holding
 # Magic's capacitance of the spiral (Magic sees one net from LA to LB)
 coils:
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
+	$(NEED_PYTHON_EXE)
 	rm -rf build/coils $(COIL_GDS)
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/coils.py build/layout

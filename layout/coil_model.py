@@ -1,6 +1,5 @@
 """A drawn coil's model netlist: its segments' partial inductances, skin ladder and Magic's capacitance."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lna import coil  # noqa: E402
+from lna.post import PostError, number, spice_lines  # noqa: E402
 
 TOPMETAL1 = (126, 0)
 TOPVIA2 = (133, 0)
@@ -16,10 +16,6 @@ TOPMETAL2_TEXT = (134, 25)
 KEEP_OUT = (27, 0)
 METALS = {TOPMETAL2: "TopMetal2", TOPMETAL1: "TopMetal1"}
 PORTS = ("LA", "LB")
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-         "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
 
 
 class ModelError(Exception):
@@ -69,34 +65,23 @@ def read_ports(layout, cell, path):
     return [positions[port] for port in PORTS]
 
 
-def spice_value(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        return None
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
-
-
 def magic_capacitance(path):
     """Sum of Magic's capacitors from the spiral's net (LA or LB, shorted) to anything else."""
     if not path.is_file():
         raise ModelError(f"{path}: no Magic netlist")
-    lines = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-
     total, found = 0.0, 0
-    for number, line in lines:
+    for line in spice_lines(path.read_text()):
         fields = line.split()
         # Magic marks a floating net with a trailing **FLOATING
         fields = fields[:1] + [field for field in fields[1:] if not field.startswith("*")]
-        if not fields or fields[0].startswith("*") or fields[0].lower() in (".subckt", ".ends", ".end"):
+        if not fields or fields[0].startswith("*") or fields[0] in (".subckt", ".ends", ".end"):
             continue
-        value = spice_value(fields[3]) if len(fields) == 4 and fields[0][0] in "cC" else None
-        if value is None:
-            raise ModelError(f"{path}:{number}: cannot read '{line.strip()}'")
+        if len(fields) != 4 or not fields[0].startswith("c"):
+            raise ModelError(f"{path}: cannot read '{line.strip()}'")
+        try:
+            value = number(fields[3])
+        except PostError as error:
+            raise ModelError(f"{path}: cannot read '{line.strip()}' ({error})") from None
         nets = {net.upper() for net in fields[1:3]}
         if nets & set(PORTS) and not nets <= set(PORTS):
             total += value

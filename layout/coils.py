@@ -97,7 +97,7 @@ def draw(layout, name, turns, width, space, diameter):
     for port, lead in zip(("LA", "LB"), leads):
         x1 = lead.left * layout.dbu
         landing = box(layout, x1, bottom, x1 + width, -1.0)
-        cell.shapes(topmetal1).insert(box(layout, x1, bottom, x1 + width, -1.0))
+        cell.shapes(topmetal1).insert(landing)
         cell.shapes(layout.layer(*TOPMETAL2)).insert(landing)
         cell.shapes(layout.layer(*TOPMETAL2_PIN)).insert(landing)
         via_array(layout, cell, x1, bottom, width)

@@ -20,8 +20,7 @@ import numpy as np
 from datasheet import settle
 from lna import coil, compression, corners, iip3, nf, sparams, wake
 from lna.model import COIL_BUDGET_H
-from lna.model_bench import number, parameters
-from lna.post import PostError, read_raw
+from lna.post import PostError, number, parameters, read_raw
 
 plt.switch_backend("Agg")
 
@@ -922,14 +921,16 @@ def metal_law(path):
     return law
 
 
-def coil_sweep(folder):
-    """Frequency and each coil's L (nH), Q and R (ohm) from the coil bench, held to its run.log at 2.44 GHz."""
+def coil_sweep(folder, printed=None):
+    """Frequency and each coil's L (nH), Q and R (ohm) from the coil bench, held to its run.log at 2.44 GHz
+    (printed: that log's figures, where the caller has read them already)."""
     raw = read_raw(folder / COIL_RAW)
     frequency = raw.values[:, 0].real
     if raw.names[0] != "frequency" or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
         raise DatasheetError(f"{raw.path}: not a rising frequency sweep")
     at = nf.design_point(raw, coil.DESIGN_HZ)
-    printed = printed_figures(folder / "run.log")
+    if printed is None:
+        printed = printed_figures(folder / "run.log")
     curves = {}
     for name in COILS:
         for quantity in ("l", "q", "r"):
@@ -1394,7 +1395,7 @@ def coil_corner(coils_run, corner, records, headers, law):
                              "where one is expected")
     temperature, nominal = (float(value) for value in temperatures[0])
     return CoilCorner(temperature, nominal, law.at(kit_parameter(folder, "cornerRES.lib", "rsh_rppd")), figures,
-                      coil_sweep(folder))
+                      coil_sweep(folder, printed))
 
 
 def coil_table(found, lumped, lumped_run):

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from lna import model, nf
-from lna.post import PostError, read_raw, report, subcircuit_words
+from lna.post import PostError, number, parameters, read_raw, report, subcircuit_words
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "model"
@@ -86,18 +86,6 @@ def core_lines(path):
     if not found:
         raise ModelBenchError(f"{path}: no subcircuit {CORE_CELL}")
     return found
-
-
-def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise ModelBenchError(f"cannot read the number {text!r}")
-    return float(match[1]) * scale.get(match[2] or "", 1.0)
-
-
-def parameters(words):
-    return {key: value for key, _, value in (word.partition("=") for word in words if "=" in word)}
 
 
 def netlist_facts(path):

@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 from lna import nf
-from lna.model_bench import deck, netlist_facts, parameters, number
-from lna.post import PostError, read_raw
+from lna.model_bench import deck, netlist_facts
+from lna.post import PostError, number, parameters, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 

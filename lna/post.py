@@ -1,11 +1,11 @@
 """Raw-file reading, run folder and figure printing shared by the bench posts."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 
 class PostError(Exception):
@@ -115,6 +115,19 @@ def spice_lines(text):
     return lines
 
 
+def number(text):
+    """A SPICE number with its scale factor."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise PostError(f"cannot read the number {text!r}")
+    return float(match[1]) * scale.get(match[2] or "", 1.0)
+
+
+def parameters(words):
+    return {key: value for key, _, value in (word.partition("=") for word in words if "=" in word)}
+
+
 def subcircuit_words(text, cell):
     """The words of each element line inside one subcircuit of a SPICE file, comments left out."""
     found, inside = [], False
@@ -156,6 +169,8 @@ def window_integral(time, signal, start, stop, frequency=0.0):
     if inside.size < 4:
         raise PostError(f"{inside.size} points between {start * 1e9:.6g} and {stop * 1e9:.6g} ns")
     near = slice(max(inside[0] - 2, 0), min(inside[-1] + 3, time.size))
+    # imported here, so that scripts under $PYTHON_EXE, which has no scipy, can read SPICE text
+    from scipy.interpolate import CubicSpline
     spline = CubicSpline(time[near], signal[near])
     nodes = np.concatenate([[start], time[inside], [stop]])
     step = np.diff(nodes)
