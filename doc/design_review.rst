@@ -296,6 +296,37 @@ bench of ``signoff run signoff/lna.toml`` now simulates it, and "the sign-off ru
        (ss_hot), all rows met, drawn blocks extracted and coils from their models. The sign-off
        of record keeps its tank at 2.4407 GHz at tt. ``signoff run signoff/lna_load.toml``: DRC,
        LVS and extraction of lna_load_drawn pass.
+   * - DR25
+     - A PMOS switch at vdd in the planned low-gain branch turns on as a diode once d2 swings
+       \|Vtp\| above vdd, which clamps the high-gain output near its P1dB and costs IIP3.
+     - Breaks row p1db in the low-gain plan
+     - An AC-coupled branch of Rlow, a MIM and an NMOS switch at vss, its node held near half the
+       supply while off.
+     - Not built yet: signoff/pending, low-gain-mode.
+   * - DR26
+     - Row iip3_low at 0 dBm lies above the IIP3 at d2 at ss_cold (-1.9 dBm in the reviewer's run).
+     - A planned row out of reach at one corner
+     - iip3_low at least -5 dBm; p1db_low carries the mode's purpose.
+     - Not built yet: signoff/pending, low-gain-mode.
+   * - DR27
+     - Wire estimates between the blocks planned as capacitance only, while the series
+       resistance of 200 um of Metal5 would add about 0.18 each to F - 1 on g_in and s1 and take
+       2.3 dB of gain on d2.
+     - Risk to rows nf and gain
+     - g_in, s1, d2 and the coils' rail ends on TopMetal2, each estimate a pi with R at the
+       corner's temperature, L of a straight bar and C.
+     - Not built yet: signoff/pending, wire-estimates.
+   * - DR28
+     - The off low-gain branch loads d2 with about 94 fF and 0.17 mS, about 0.4 dB of gain.
+     - Misses the plan's budget line
+     - Cd re-centred and Rq raised with the branch in place.
+     - Not built yet: signoff/pending, low-gain-mode.
+   * - DR29
+     - The low-gain switch's on-resistance is highest at ss_hot, not ss_cold, which leaves a step
+       of about 10.7 dB there against a 10 dB floor.
+     - Risk to row gain_step
+     - The switch is sized at ss_hot.
+     - Not built yet: signoff/pending, low-gain-mode.
 
 Noise breakdown at tt
 ---------------------

@@ -400,15 +400,40 @@ r_ld                =  8.290797e+00
 """
 
 
+# three points of the coil bench at tt: frequency, then L, Q and R of lg, ls and ld
+COIL_POINTS = (
+    (1.0e9, (5.627756, 5.524292, 6.400863, 2.067469, 6.621809, 1.961744, 5.896211, 5.619839, 6.592180)),
+    (2.44e9, (5.570218, 10.62776, 8.035264, 2.039274, 12.77958, 2.446407, 5.841572, 10.80197, 8.290797)),
+    (5.0e9, (5.764702, 16.10311, 11.23952, 2.083120, 19.74873, 3.314188, 6.057493, 16.29437, 11.68021)),
+)
+# the same after each measure had overwritten its vector: the 2.44 GHz value at the first point
+NO_SWEEP_POINTS = tuple((frequency, COIL_POINTS[1][1] if index == 0 else (0.0,) * 9)
+                        for index, (frequency, _) in enumerate(COIL_POINTS))
+
+
+def coil_raw(title, points):
+    """An ngspice ASCII raw file of the coil bench's vectors."""
+    names = [f"{kind}_{coil}" for coil in ("lg", "ls", "ld") for kind in "lqr"]
+    lines = [f"Title: * {title}", "Plotname: AC Analysis", "Flags: complex", f"No. Variables: {len(names) + 1}",
+             f"No. Points: {len(points)}", "Variables:", "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index}\t{name}\tnotype dims=1" for index, name in enumerate(names, 1)]
+    lines.append("Values:")
+    for index, (frequency, values) in enumerate(points):
+        lines.append(f" {index}\t{frequency:.15e},{0:.15e}")
+        lines += [f"\t{value:.15e},0.0" for value in values]
+        lines.append("")
+    return "\n".join(lines)
+
+
 def coil_folder(folder, raw, log=COIL_LOG):
     folder.mkdir()
-    (folder / datasheet.COIL_RAW).write_text((CASES / raw).read_text())
+    (folder / datasheet.COIL_RAW).write_text(raw)
     (folder / "run.log").write_text(log)
     return folder
 
 
 def test_coil_sweep_is_read_and_held_to_the_run_log(tmp_path):
-    frequency, curves = datasheet.coil_sweep(coil_folder(tmp_path / "tt", "datasheet_coil.raw"))
+    frequency, curves = datasheet.coil_sweep(coil_folder(tmp_path / "tt", coil_raw("coil bench, three points", COIL_POINTS)))
     assert list(frequency) == [1e9, 2.44e9, 5e9]
     assert curves["l_lg"][1] == 5.570218 and curves["q_ld"][2] == 16.29437
     assert set(curves) == {f"{kind}_{coil}" for kind in "lqr" for coil in ("lg", "ls", "ld")}
@@ -416,11 +441,11 @@ def test_coil_sweep_is_read_and_held_to_the_run_log(tmp_path):
 
 def test_coil_raw_without_a_sweep_fails(tmp_path):
     with pytest.raises(PostError, match="l_lg is not positive at 2 of 3 points; the file holds no sweep"):
-        datasheet.coil_sweep(coil_folder(tmp_path / "tt", "datasheet_coil_no_sweep.raw"))
+        datasheet.coil_sweep(coil_folder(tmp_path / "tt", coil_raw("coil bench, meas over the sweep", NO_SWEEP_POINTS)))
 
 
 def test_coil_raw_of_another_run_fails(tmp_path):
-    folder = coil_folder(tmp_path / "tt", "datasheet_coil.raw", COIL_LOG.replace("1.062776e+01", "1.085547e+01"))
+    folder = coil_folder(tmp_path / "tt", coil_raw("coil bench, three points", COIL_POINTS), COIL_LOG.replace("1.062776e+01", "1.085547e+01"))
     with pytest.raises(PostError, match="q_lg at 2.44 GHz.*not of one run"):
         datasheet.coil_sweep(folder)
 

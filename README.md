@@ -195,7 +195,7 @@ LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) a
 beside wide lines on Metal1 to Metal5 and TopMetal2. It prints the count of each, fails on any,
 and runs in `make check` (`make kitrules`); tests/test_kitrules.py runs it on small GDS cases
 written by tests/cases/kitrule_cases.py. On each drawn block, lna_load_drawn and the three coils
-both counts are 0. The kit's run_drc.py, run flat and deep on those cases, flagged a wide Metal3 line beside a narrow one but passed the
+both counts are 0 (`make kitrules` in the CI run below). The kit's run_drc.py, run flat and deep on those cases, flagged a wide Metal3 line beside a narrow one but passed the
 cases with two wide lines too close together (Metal1, Metal2 and the 0.6 um plates), so for wide
 lines side by side the script is the only check.
 
@@ -215,8 +215,9 @@ each coil from its GDS. layout/coil_model.py reads the spiral's polygons and lna
 them into one current path from LA to LB, sums the partial self and mutual inductances of its
 straight segments (closed forms for parallel and meeting filaments, Gauss-Legendre elsewhere), and
 compares the sum with the current-sheet expression for an octagonal spiral from "Simple Accurate
-Expressions for Planar Spiral Inductances" (the three coils lie 3.7 to 4.2% under it, and
-tests/test_coil.py holds them within 5%). The series resistance comes from squares at the kit's
+Expressions for Planar Spiral Inductances" (the three coils lie 3.7 to 4.2% under it in the
+models that `make coils` wrote for the last sign-off run, and tests/test_coil.py holds them within
+5%). The series resistance comes from squares at the kit's
 sheet resistances and the skin effect in the metal's thickness (SG13G2 Process Specification,
 sections 2.13 and 2.16), as a two-section R-L ladder (design/inductor2.spice) whose resistors
 follow the corner's sheet resistance and the temperature, so it is noisy at the circuit

@@ -130,7 +130,7 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 
 ## Drawn coils
 
-**The first coils broke GFil.i.** Three turns of 15 um around holes of 285 and 310 um gave keep-outs of 455 and 480 um, and the kit's DRC limits the bounding box of the fill keep-out to 400 um. The keep-out is the TopMetal2 octagon plus about 60 um, so the octagon must stay under about 340 um. Lg and Ld now have four turns of 10 um around the smallest holes that four turns allow, and Ls two turns of 20 um.
+**The first coils broke GFil.i.** Three turns of 15 um around holes of 285 and 310 um gave keep-outs of 455 and 480 um (a DRC-only `signoff run` of a scratch coil configuration), and the kit's DRC limits the bounding box of the fill keep-out to 400 um. The keep-out is the TopMetal2 octagon plus about 60 um, so the octagon must stay under about 340 um. Lg and Ld now have four turns of 10 um around the smallest holes that four turns allow, and Ls two turns of 20 um.
 
 **The tie's pin stuck out of its metal.** The vss pin box on the substrate tie was 8 um wide over 7.72 um of Metal1, which Pin.e refuses. The pin now takes the tie's own Metal1 outline.
 
@@ -148,8 +148,10 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 
 **The model's own check stopped the fault's build.** The model first refused any coil more than 5% off the current-sheet expression, and the three-turn coil_lg came out 5.3% under, so the fault's build failed before any row ran. The 5% check now holds the product's three coils in tests/test_coil.py, and the model refuses only a figure more than 15% off, which means the path was misread.
 
-**The tank came out at 2.52 GHz.** coil_ld is 5.84 nH, under the lumped 6 nH, and the first Cd of lna_load_drawn (14.6 um square) had been sized for the spirals' capacitance alone. Cd of 15.6 um square put the tank at 2.436 GHz (`signoff sim` of the tank bench of signoff/lna_drawn_coils.toml at tt, with the first skin ladder below), and at 2.439 GHz in the last sign-off run.
+**The tank came out at 2.52 GHz.** coil_ld is 5.84 nH, under the lumped 6 nH, and the first Cd of lna_load_drawn (14.6 um square) had been sized for the spirals' capacitance alone. Cd of 15.6 um square put the tank at 2.436 GHz (`signoff sim` of the tank bench of signoff/lna_drawn_coils.toml at tt, with the first skin ladder below), and at 2.439 GHz in the last sign-off run, both with the drawn blocks extracted and the coils from their models.
 
-**The first skin ladder read the hot corner's loss low.** One R-L section fitted at 2.44 and 4.88 GHz matched the strip formula there, but a corner scales the metal's resistance by 0.51 to 1.61, which moves the ladder along in frequency, and at ss_hot the design frequency falls to an equivalent 1.5 GHz, where that section read 10% under the formula. Q of coil_lg at ss_hot came out 8.36 against 7.62 once corrected. The ladder now has two sections fitted over 0.5 to 10 GHz, within 3% of the formula there (tests/test_coil.py).
+**The first skin ladder read the hot corner's loss low.** One R-L section fitted at 2.44 and 4.88 GHz matched the strip formula there, but a corner scales the metal's resistance by 0.51 to 1.61, which moves the ladder along in frequency, and at ss_hot the design frequency falls to an equivalent 1.5 GHz, where that section read 10% under the formula. Q of coil_lg at ss_hot came out 8.36, and 7.62 once corrected (`signoff run signoff/coils.toml` before and after, model). The ladder now has two sections fitted over 0.5 to 10 GHz, within 3% of the formula there (tests/test_coil.py).
 
 **The two coil faults broke each other's build.** signoff builds the faults at the same time, and the kit's PCell library writes its preprocessed modules to fixed names in the temporary folder and deletes them after import, so one run's `make coils` found its file gone ("No such file or directory: '/tmp/via_stack_code_pre.py'") in one clean-clone CI run out of three. Four copies of layout/coils.py started at once failed 5 times in 12; with the library imported under a temporary folder of each run's own they failed none in 12.
+
+**The coil bench wrote no sweep.** Each `meas` in benches/coil.sp took the name of the vector it measured, so the scalar replaced the 1 to 5 GHz sweep before the raw file was written, and coil.raw held the 2.44 GHz value at its first point and zeros after it. The rows were right, since each measure read the sweep first. The bench now writes the sweep before it measures, and the datasheet refuses a coil file that holds no sweep.
