@@ -257,19 +257,18 @@ make check    # the tests, then the main job (what CI runs)
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
-What CI costs: .ci/run on a clean clone of commit 054e013 with an empty HOME took 5.7 minutes on
-this machine's 8 cores, with 28.9 core-minutes of CPU for the whole job (user and system time from
+What CI costs: .ci/run on a clean clone of commit 8467e36 with an empty HOME took 5.7 minutes on
+this machine's 8 cores, with 27.2 core-minutes of CPU for the whole job (user and system time from
 `/usr/bin/time`: installs, tests, Magic, KLayout and ngspice). The sign-off's simulation runs in
-that job, summed from their run folders' file times, took 25.2 core-minutes: compression 8.0, iip3
-7.5, wake 6.3 (25 runs, 20 of them mismatch samples), the fault runs 1.1, core_bias 0.8 and the
-model bench 0.7, while the coil bench and the benches of the amplifier on drawn coils took under
-half a core-minute together. With several runs at a time the slowest corner of a linearity bench
-took 1.7 minutes (compression at ss_cold), each run on one thread. Held to 2 cores (`taskset -c
-0,1`, where signoff runs two at a time) the job on commit 0f10235, which differs from 054e013 only in how
-layout/coils.py imports the kit's PCell library, the fault patches' line numbers and the documents,
-took 15.4 minutes and passed. Before the core's
-and buffer's fingers were merged (Layout), CI on a clean clone of commit 87e996a took 30.2 minutes
-on 8 cores and 208 core-minutes of simulation.
+that job, summed from their run folders' file times, took 23.8 core-minutes: compression 8.1, iip3
+6.9, wake 6.1 (25 runs, 20 of them mismatch samples), the fault runs 0.8, core_bias 0.7 and the
+model bench 0.7, while the coil bench and the benches of the amplifier on drawn coils took 0.3
+together. With several runs at a time the slowest corner of a linearity bench took 1.7 minutes
+(compression at ss_cold), each run on one thread. On 2 cores the same job would take about 14 to
+16 minutes, its 27.2 core-minutes of CPU over two cores, well within CI's 120 minutes; the job held
+to 2 cores (`taskset -c 0,1`) on commit 0f10235, with the same circuits, benches and sign-off, took
+15.4 minutes and passed. Before the core's and buffer's fingers were merged (Layout), CI on a clean
+clone of commit 87e996a took 30.2 minutes on 8 cores and 208 core-minutes of simulation.
 
 While designing, one bench at one corner runs with
 `signoff sim signoff/lna.toml BENCH --corner tt`. The PCSNIM sweep of M1 alone is a plain deck,
