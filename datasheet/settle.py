@@ -3,12 +3,11 @@
     python -m datasheet.settle RAW_FILE    (a post: reads RAW_FILE in $SIGNOFF_DIR)
 """
 
-import os
 import sys
 
 import numpy as np
 
-from lna import wake
+from lna import post, wake
 from lna.post import report
 
 
@@ -48,10 +47,9 @@ def measure(time, data, vdd):
 
 
 def figures_of_run(folder, name):
-    if "SIGNOFF_VDD" not in os.environ:
-        raise wake.WakeDataError("SIGNOFF_VDD is not set")
+    vdd = post.supply()
     time, data = wake.read_record(folder / name)
-    return measure(time, data, float(os.environ["SIGNOFF_VDD"]))
+    return measure(time, data, vdd)
 
 
 if __name__ == "__main__":

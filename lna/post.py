@@ -144,6 +144,13 @@ def subcircuit_words(text, cell):
     return found
 
 
+def supply():
+    """The run's supply in volts, which signoff gives a post in SIGNOFF_VDD."""
+    if "SIGNOFF_VDD" not in os.environ:
+        raise PostError("SIGNOFF_VDD is not set")
+    return float(os.environ["SIGNOFF_VDD"])
+
+
 def report(program, compute):
     """Print compute(run folder) as 'name = value' lines, or exit non-zero with the reason."""
     try:

@@ -1,7 +1,5 @@
 """Gain against time after enable, from the wake bench's transient."""
 
-import os
-
 import numpy as np
 
 from lna import post
@@ -48,13 +46,22 @@ def tone_amplitude(time, signal, start, stop, frequency=TONE_HZ):
     return 2 * abs(np.mean(v * phasor))
 
 
-def gain_track(time, vin, vout, frequency=TONE_HZ):
-    """(window start times, gain in dB, mean of vout, window span) over windows of whole periods."""
-    step = 1 / (32 * frequency)
+def gain_track(time, vin, vout, frequency=TONE_HZ, stride_periods=None):
+    """(window start times, gain in dB, mean of vout, window span) over windows of whole periods.
+
+    The windows follow each other unless stride_periods sets how far they slide.
+    """
+    points = 32
+    step = 1 / (points * frequency)
     grid = np.arange(time[0], time[-1], step)
     vin, vout = np.interp(grid, time, vin), np.interp(grid, time, vout)
     span = WINDOW_PERIODS / frequency
-    starts = np.arange(grid[0], grid[-1] - span, span)
+    if stride_periods is None:
+        starts = np.arange(grid[0], grid[-1] - span, span)
+    else:
+        # A window that starts on a grid point can take one point too many, which moves its gain
+        # by as much as 0.07 dB. Sliding windows start half a step past one, so each holds whole periods.
+        starts = grid[:grid.size - points * WINDOW_PERIODS:points * stride_periods] + step / 2
     gains, levels = [], []
     for start in starts:
         inside = tone_amplitude(grid, vin, start, start + span, frequency)
@@ -63,6 +70,12 @@ def gain_track(time, vin, vout, frequency=TONE_HZ):
         window = (grid >= start) & (grid < start + span)
         levels.append(np.mean(vout[window]))
     return starts, np.array(gains), np.array(levels), span
+
+
+def band_entry(times, values, final, band, delay):
+    """The time `delay` after the last value outside final +- band, or the first time if none is outside."""
+    outside = np.flatnonzero(np.abs(values - final) > band)
+    return times[outside[-1]] + delay if outside.size else times[0]
 
 
 def measure(time, data, vdd):
@@ -88,13 +101,11 @@ def settling(time, data, enable):
     starts, gains, levels, span = gain_track(time, data["v(rfin)"], data["v(rfout)"])
     last = starts >= time[-1] - FINAL_NS * 1e-9 - span
     final = np.median(gains[last])
-    outside = np.flatnonzero(np.abs(gains - final) > SETTLE_BAND_DB)
-    settled_at = starts[outside[-1]] + span if outside.size else starts[0]
+    settled_at = band_entry(starts, gains, final, SETTLE_BAND_DB, span)
 
     # the mixer gate's DC level, as the mean over whole tone periods
     final_level = np.mean(levels[last])
-    away = np.flatnonzero(np.abs(levels - final_level) > DC_BAND_V)
-    level_at = starts[away[-1]] + span if away.size else starts[0]
+    level_at = band_entry(starts, levels, final_level, DC_BAND_V, span)
 
     # the cascode gate's start-up, which carries M1's bias
     vc = data["v(vc)"]
@@ -113,10 +124,9 @@ def settling(time, data, enable):
 
 
 def figures_of_run(folder):
-    if "SIGNOFF_VDD" not in os.environ:
-        raise WakeDataError("SIGNOFF_VDD is not set")
+    vdd = post.supply()
     time, data = read_record(folder / RAW_FILE)
-    return measure(time, data, float(os.environ["SIGNOFF_VDD"]))
+    return measure(time, data, vdd)
 
 
 if __name__ == "__main__":
