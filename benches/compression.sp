@@ -25,17 +25,25 @@ vwake_host wake_host 0 0
 xen en en_host vdd 0 sg13g2_buf_1
 xwake wake wake_host vdd 0 sg13g2_buf_1
 
+* gain mode, 0 for the specification's high gain
+.param lowgain=0
+vlowgain_host lowgain_host 0 {vdd*lowgain}
+xlowgain lowgain lowgain_host vdd 0 sg13g2_buf_1
+
 * stepped tone through 50 ohm, env is its open-circuit peak amplitude
+* The steps above the first move up 9 dB in low gain, to -10 to -1 dBm, since at ff_cold
+* the low-gain 1 dB point lies above -4 dBm.
+.param shift={9*lowgain}
 venv env 0 pwl(
 + 0 {peak(-40)} {1*hold} {peak(-40)}
-+ {1*hold+edge} {peak(-19)} {2*hold} {peak(-19)}
-+ {2*hold+edge} {peak(-16)} {3*hold} {peak(-16)}
-+ {3*hold+edge} {peak(-13)} {4*hold} {peak(-13)}
-+ {4*hold+edge} {peak(-10)} {5*hold} {peak(-10)})
++ {1*hold+edge} {peak(-19+shift)} {2*hold} {peak(-19+shift)}
++ {2*hold+edge} {peak(-16+shift)} {3*hold} {peak(-16+shift)}
++ {3*hold+edge} {peak(-13+shift)} {4*hold} {peak(-13+shift)}
++ {4*hold+edge} {peak(-10+shift)} {5*hold} {peak(-10+shift)})
 btone src 0 v = v(env) * sin(2 * pi * {tone} * time)
 rs src rfin 50
 
-xdut rfin rfout en wake iref vdd 0 lna
+xdut rfin rfout en wake lowgain iref vdd 0 lna
 xmix rfout outp outn vddm ibias 0 mixer_pair
 
 * Steps of exactly 10 ps. Against 5 ps at ss_cold the small-signal gain reads 0.03 dB low and

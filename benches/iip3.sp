@@ -18,6 +18,11 @@ vwake_host wake_host 0 0
 xen en en_host vdd 0 sg13g2_buf_1
 xwake wake wake_host vdd 0 sg13g2_buf_1
 
+* gain mode, 0 for the specification's high gain
+.param lowgain=0
+vlowgain_host lowgain_host 0 {vdd*lowgain}
+xlowgain lowgain lowgain_host vdd 0 sg13g2_buf_1
+
 * Two tones through 50 ohm, switched on over 10 ns with a raised-cosine envelope. A sine that
 * starts at full amplitude kicks g1, whose slow return through Rb and Cdc puts sidebands on the
 * tones; the ramp took 17 dB off the one-tone floor at ff_hot and 26 dB at tt.
@@ -27,7 +32,7 @@ bone src mid v = {amplitude} * envelope(time) * sin(2 * pi * 2.44g * time)
 btwo mid 0 v = {amplitude * second_tone} * envelope(time) * sin(2 * pi * 2.45g * time)
 rs src rfin 50
 
-xdut rfin rfout en wake iref vdd 0 lna
+xdut rfin rfout en wake lowgain iref vdd 0 lna
 xmix rfout outp outn vddm ibias 0 mixer_pair
 
 * Every step is 5 ps. trtol is raised so that the truncation-error control never shortens a step,

@@ -1,7 +1,15 @@
 * lna_load alone with an ideal 6 nH coil: resonance at d2
 vdd vdd 0 {vdd}
 lcoil vdd d2 6n
-xdut d2 vdd 0 lna_load
+xdut d2 lowgain en vdd 0 lna_load
+
+* enabled through a kit buffer, in the gain mode of lowgain (0 for high gain)
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param lowgain=0
+ven_host en_host 0 {vdd}
+vlowgain_host lowgain_host 0 {vdd*lowgain}
+xen en en_host vdd 0 sg13g2_buf_1
+xlowgain lowgain lowgain_host vdd 0 sg13g2_buf_1
 iprobe 0 d2 dc 0 ac 1m
 
 .ac lin 1201 2g 5g

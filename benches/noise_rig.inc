@@ -13,12 +13,17 @@ vwake_host wake_host 0 0
 xen en en_host vdd 0 sg13g2_buf_1
 xwake wake wake_host vdd 0 sg13g2_buf_1
 
+* gain mode, 0 for the specification's high gain
+.param lowgain=0
+vlowgain_host lowgain_host 0 {vdd*lowgain}
+xlowgain lowgain lowgain_host vdd 0 sg13g2_buf_1
+
 * The source resistor is noiseless, so the output noise is the circuit's own
 * and lna.nf adds the 290 K source term itself.
 vsrc src 0 dc 0 ac 1
 rs src rfin 50 noisy=0
 
-xdut rfin rfout en wake iref vdd 0 lna
+xdut rfin rfout en wake lowgain iref vdd 0 lna
 xmix rfout outp outn vddm ibias 0 mixer_pair
 
 .options sparse

@@ -13,7 +13,12 @@ vwake_host wake_host 0 0
 xen en en_host vdd 0 sg13g2_buf_1
 xwake wake wake_host vdd 0 sg13g2_buf_1
 
-xdut rfin rfout en wake iref vdd 0 lna
+* gain mode, 0 for the specification's high gain
+.param lowgain=0
+vlowgain_host lowgain_host 0 {vdd*lowgain}
+xlowgain lowgain lowgain_host vdd 0 sg13g2_buf_1
+
+xdut rfin rfout en wake lowgain iref vdd 0 lna
 xmix rfout outp outn vddm ibias 0 mixer_pair
 
 * ports

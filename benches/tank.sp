@@ -6,5 +6,5 @@
 xlg rfin g_in coil l=5.51n
 xls s1 0 coil l=1.95n
 xld vdd d2 coil l=6n
-xload d2 vdd 0 lna_load
+xload d2 lowgain en vdd 0 lna_load
 .end

@@ -5,5 +5,5 @@
 xlg rfin g_in 0 coil_lg
 xls s1 0 0 coil_ls
 xld vdd d2 0 coil_ld
-xload d2 vdd 0 lna_load_drawn
+xload d2 lowgain en vdd 0 lna_load_drawn
 .end

@@ -10,6 +10,11 @@ vwake_host wake_host 0 0
 xen en en_host vdd 0 sg13g2_buf_1
 xwake wake wake_host vdd 0 sg13g2_buf_1
 
+* gain mode, 0 for the specification's high gain
+.param lowgain=0
+vlowgain_host lowgain_host 0 {vdd*lowgain}
+xlowgain lowgain lowgain_host vdd 0 sg13g2_buf_1
+
 * the LNA's other blocks, with the test current into d2
 rs rfin 0 50
 xcore g_in s1 d2 en wake iref vdd 0 lna_core

@@ -1,5 +1,5 @@
 * Tuned drain load of the cascode, for the amplifier on drawn coils
-.subckt lna_load_drawn d2 vdd vss
+.subckt lna_load_drawn d2 lowgain en vdd vss
 
 * tank capacitor
 * Centres the tank on 2.44 GHz at tt with coil_ld (5.84 nH) and the spirals' own capacitance
@@ -8,5 +8,24 @@ xcd d2 vdd cap_cmim w=15.6u l=15.6u
 
 * de-Q resistor, as in lna_load
 xrq d2 vdd vss rppd w=2u l=4.9u b=0
+
+* low-gain branch, as in lna_load
+* Rlow, the MIM and the switch come to about 100 ohm, which takes Rp to a quarter.
+xrlow d2 nl vss rppd w=5u l=1.5u b=0
+* top plate on Rlow, so the bottom plate's substrate load sits at the switch
+xclow nl nsw cap_cmim w=45u l=45u
+xsw nsw gsw vss vss sg13_lv_nmos w=40u l=0.13u ng=10
+
+* switch bias
+* The off switch's drain sits at half the supply, so that d2's swing turns on neither its
+* channel nor its junction. The divider hangs from en, so it draws nothing in power-down.
+xrbt en nsw vss rhigh w=0.5u l=20u b=0
+xrbb nsw vss vss rhigh w=0.5u l=20u b=0
+
+* switch driver
+xinv1p lg_b lowgain vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xinv1n lg_b lowgain vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv2p gsw lg_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xinv2n gsw lg_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 .ends lna_load_drawn

@@ -12,6 +12,11 @@ vwake_host wake_host 0 0
 xen en en_host vdd 0 sg13g2_buf_1
 xwake wake wake_host vdd 0 sg13g2_buf_1
 
+* gain mode, 0 for the specification's high gain
+.param lowgain=0
+vlowgain_host lowgain_host 0 {vdd*lowgain}
+xlowgain lowgain lowgain_host vdd 0 sg13g2_buf_1
+
 * g_in sits at 0 V through Lg in the LNA
 vgin g_in 0 dc 0 ac 1
 * a test current into d2, for the cascode's second port
@@ -23,7 +28,7 @@ vsense sense 0 0
 xld vdd d2 coil l={ldv}
 
 xcore g_in s1 d2 en wake iref vdd 0 lna_core
-xload d2 vdd 0 lna_load
+xload d2 lowgain en vdd 0 lna_load
 xbuffer d2 rfout iref vdd 0 lna_buffer
 xmix rfout outp outn vddm ibias 0 mixer_pair
 
