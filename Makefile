@@ -5,7 +5,7 @@ VENV := build/venv
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff venv layout pex coils kitrules layout-plot crossings optima datasheet clean
+.PHONY: all check test signoff venv layout pex coils kitrules layout-plot floorplan crossings optima datasheet clean
 
 all: signoff
 
@@ -74,6 +74,10 @@ layout-plot: layout coils
 	for coil in $(COILS); do \
 		$(PYTHON_EXE) layout/plot_layout.py --width 300 build/layout/$$coil.gds doc/$${coil}_layout.png || exit 1; \
 	done
+
+# the top level's floorplan sketch and the wire table of doc/floorplan.md, printed; not part of CI
+floorplan: venv
+	$(VENV)/bin/python layout/floorplan.py doc/floorplan.png
 
 # every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR stop the job
 signoff: venv pex coils

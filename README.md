@@ -40,6 +40,7 @@ wake ─ replica leg (16 x MB at g1, PMOS mirror)     en ─ power-down pulls on
 | coil_lg, coil_ls, coil_ld | design/coil_lg.spice (and ls, ld), layout/coils.py, design/inductor2.spice | Lg, Ls and Ld drawn as the kit's octagonal spiral, with a model from their geometry (see Drawn coils) |
 | lna_load_drawn | design/lna_load_drawn.spice, layout/lna_load.tcl | lna_load with Cd 15.6 um square, for the amplifier on drawn coils; drawn, 20 x 16 um |
 | lna (drawn coils) | design/lna_drawn.spice | top level on the drawn coils and lna_load_drawn |
+| wire | design/wire.spice, layout/floorplan.py | a top-level TopMetal2 lead as a pi (series R and L, C to vss), with the lengths of the floorplan sketch in doc/floorplan.md |
 
 M1's drain current is held at 2.0 mA by a wide-swing cascode mirror. MBK, a copy of M2 at 1/40,
 sits on the diode MB, so MB sees M1's Vds at every corner, and vc comes from a small stack one
@@ -274,8 +275,9 @@ While designing, one bench at one corner runs with
 `signoff sim signoff/lna.toml BENCH --corner tt`. The PCSNIM sweep of M1 alone is a plain deck,
 run by hand from benches/ with `ngspice -b pcsnim_sweep.sp`. `make crossings` runs the shortest
 benches at the crossings of the specification's ranges that the sign-off corners leave out
-(crossings/corners.toml); it is not part of CI. `make optima` runs the model bench at tt and then
-the whole LNA on transistors at the optima of its sweep, and `make datasheet` makes the runs
+(crossings/corners.toml); it is not part of CI. `make floorplan` redraws doc/floorplan.png and
+prints the wire table of doc/floorplan.md, also outside CI. `make optima` runs the model bench at
+tt and then the whole LNA on transistors at the optima of its sweep, and `make datasheet` makes the runs
 outside the nominal sequence and writes doc/datasheet.md, its plots and the results table above
 from the last `make` run. Neither is part of CI.
 
