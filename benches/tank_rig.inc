@@ -15,10 +15,11 @@ xwake wake wake_host vdd 0 sg13g2_buf_1
 vlowgain_host lowgain_host 0 {vdd*lowgain}
 xlowgain lowgain lowgain_host vdd 0 sg13g2_buf_1
 
-* the LNA's other blocks, with the test current into d2
+* the LNA's blocks and wiring at top level, with the test current into d2
 rs rfin 0 50
-xcore g_in s1 d2 en wake iref vdd 0 lna_core
-xbuffer d2 rfout iref vdd 0 lna_buffer
+xwiring rfin g_in s1 d2 d2_core d2_load d2_buffer rfout_buffer rfout vdd 0 lna_wiring
+xcore g_in s1 d2_core en wake iref vdd 0 lna_core
+xbuffer d2_buffer rfout_buffer iref vdd 0 lna_buffer
 xmix rfout outp outn vddm ibias 0 mixer_pair
 iprobe 0 d2 dc 0 ac 1
 

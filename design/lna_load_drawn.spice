@@ -4,10 +4,10 @@
 * tank capacitor
 * Centres the tank on 2.44 GHz at tt with coil_ld (5.84 nH) and the spirals' own capacitance
 * on d2 in place of the lumped 6 nH.
-xcd d2 vdd cap_cmim w=15.6u l=15.6u
+xcd d2 vdd cap_cmim w=13.5u l=13.5u
 
 * de-Q resistor, as in lna_load
-xrq d2 vdd vss rppd w=2u l=4.9u b=0
+xrq d2 vdd vss rppd w=2u l=5.8u b=0
 
 * low-gain branch, as in lna_load
 * Rlow, the MIM and the switch come to about 100 ohm, which takes Rp to a quarter.

@@ -3,8 +3,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # sizes, as in design/lna_load.spice
-set cd_w 15.82; set cd_l 15.82
-set rq_w 2;     set rq_l 4.9
+set cd_w 13.7; set cd_l 13.7
+set rq_w 2;     set rq_l 5.8
 
 # low-gain branch, the same in both cells (total width, length, fingers)
 set rlow_w 5;   set rlow_l 1.5
@@ -15,7 +15,7 @@ set inv1n_w 1; set inv1p_w 2
 set inv2n_w 2; set inv2p_w 4
 
 # Cd of lna_load_drawn, as in design/lna_load_drawn.spice
-set cd_drawn 15.6
+set cd_drawn 13.5
 
 # The low-gain branch: Rlow beside Rq, the MIM under Cd, the switch and its
 # driver in one row right of Rlow over a channel of tracks, and the bias

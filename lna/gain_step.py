@@ -81,13 +81,16 @@ def measure(time, data, vdd):
     low = final_gain(starts, gains, span, rise, fall, "low-gain")
     back = final_gain(starts, gains, span, fall, time[-1], "second high-gain")
 
+    t_low = settling_time(starts, gains, span, rise, fall, low) * 1e9
+    t_high = settling_time(starts, gains, span, fall, time[-1], back) * 1e9
     return {
         "gain_high_db": high,
         "gain_low_db": low,
         "step_db": high - low,
         "gain_return_db": back,
-        "t_low_ns": settling_time(starts, gains, span, rise, fall, low) * 1e9,
-        "t_high_ns": settling_time(starts, gains, span, fall, time[-1], back) * 1e9,
+        "t_low_ns": t_low,
+        "t_high_ns": t_high,
+        "t_settle_ns": max(t_low, t_high),
     }
 
 

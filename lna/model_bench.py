@@ -220,7 +220,8 @@ G1_NETS = {"g1", "iref", "nb", "pg", "ps", "nr", "nc", "wake_b", "en_b"}
 CASCODE_NETS = {"vc", "pv", "nv", "pw", "d2"}
 
 # instances of the block run outside the core
-TOP_GROUPS = {"xls": "ls", "xld": "tank", "xload": "tank", "xbuffer": "out", "xmix": "out", "xen": "g1", "xwake": "g1"}
+TOP_GROUPS = {"xls": "ls", "xld": "tank", "xload": "tank", "xbuffer": "out", "xmix": "out", "xen": "g1", "xwake": "g1",
+              "xlowgain": "tank"}
 PROBES = ("v(xcore.g1)", "v(s1)", "v(xcore.d1)", "v(d2)", "v(rfout)")
 
 

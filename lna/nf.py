@@ -31,10 +31,11 @@ CORE_GROUPS = (
 )
 
 # the other groups by instance path, a device taking the first group that matches it or a parent
+LEADS = "xdut.xwiring.xleads.xwire_"
 GROUPS = (
-    ("f1_coils", ("xdut.xlg", "xdut.xls")),
-    ("f1_tank", ("xdut.xload", "xdut.xld")),
-    ("f1_m2_buffer_mixer", ("xdut.xbuffer", "xmix")),
+    ("f1_coils", ("xdut.xwiring.xlg", "xdut.xwiring.xls", *(LEADS + name for name in ("rfin", "g_in", "s1", "ls_vss")))),
+    ("f1_tank", ("xdut.xload", "xdut.xwiring.xld", LEADS + "d2_*", LEADS + "ld_vdd")),
+    ("f1_m2_buffer_mixer", ("xdut.xbuffer", "xmix", LEADS + "rfout")),
 )
 OTHER_GROUP = "f1_other"
 FIGURES = ("f1_coils", "f1_rb", "f1_m1", "f1_tank", "f1_m2_buffer_mixer")

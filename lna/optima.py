@@ -74,8 +74,10 @@ def run(run_folder, spice_init, out, name, fingers, cp, lg, ls):
     (out / "cells.spice").write_text("\n".join(edited))
 
     top = (ROOT / "design" / "lna.spice").read_text()
-    top = re.sub(r"(?m)^(xlg rfin g_in coil) l=\S+", rf"\1 l={lg * 1e9:.4f}n", top)
-    top = re.sub(r"(?m)^(xls s1 vss coil) l=\S+", rf"\1 l={ls * 1e9:.4f}n", top)
+    for instance, value in (("xlg", lg), ("xls", ls)):
+        top, count = re.subn(rf"(?m)^({instance} \S+ \S+ coil) l=\S+", rf"\1 l={value * 1e9:.4f}n", top)
+        if count != 1:
+            raise PostError(f"design/lna.spice: {count} lines of {instance} with a coil, expected one")
     (out / "lna.spice").write_text(top)
 
     text = deck("reference.sp", f"whole LNA at 2.44 GHz, {name}", {}, with_cells=True)

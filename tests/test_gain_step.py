@@ -66,6 +66,7 @@ def test_known_step_and_settling(tmp_path, monkeypatch):
     assert abs(figures["gain_return_db"] - 20) < 0.05
     assert abs(figures["t_low_ns"] - t_low * 1e9) < PERIOD * 1e9
     assert abs(figures["t_high_ns"] - t_high * 1e9) < PERIOD * 1e9
+    assert figures["t_settle_ns"] == max(figures["t_low_ns"], figures["t_high_ns"])
 
 
 def test_slower_settling_reads_longer(tmp_path):

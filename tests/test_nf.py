@@ -142,8 +142,10 @@ def test_netlist_reading(core_devices):
 
 
 @pytest.mark.parametrize("vector, group", [
-    ("onoise_r.xdut.xlg.r1", "f1_coils"),
-    ("onoise_r.xdut.xls.r1", "f1_coils"),
+    ("onoise_r.xdut.xwiring.xlg.r1", "f1_coils"),
+    ("onoise_r.xdut.xwiring.xls.r1", "f1_coils"),
+    ("onoise_r.xdut.xwiring.xleads.xwire_g_in.r1", "f1_coils"),
+    ("onoise_r.xdut.xwiring.xleads.xwire_s1.r1", "f1_coils"),
     ("onoise_n.xdut.xcore.xm1.nsg13_lv_nmos", "f1_m1"),
     ("onoise_n.xdut.xcore.x0.nsg13_lv_nmos", "f1_m1"),
     ("onoise_n.xdut.xcore.x1.nsg13_lv_nmos", "f1_m1"),
@@ -153,7 +155,10 @@ def test_netlist_reading(core_devices):
     ("onoise_n.xdut.xcore.x12.nsg13_lv_nmos", "f1_other"),
     ("onoise_n.xdut.xcore.xrb.nr1", "f1_rb"),
     ("onoise_n.xdut.xload.xrq.nr1", "f1_tank"),
-    ("onoise_r.xdut.xld.r1", "f1_tank"),
+    ("onoise_r.xdut.xwiring.xld.r1", "f1_tank"),
+    ("onoise_r.xdut.xwiring.xleads.xwire_d2_core.r1", "f1_tank"),
+    ("onoise_r.xdut.xwiring.xleads.xwire_ld_vdd.r1", "f1_tank"),
+    ("onoise_r.xdut.xwiring.xleads.xwire_rfout.r1", "f1_m2_buffer_mixer"),
     ("onoise_n.xdut.xbuffer.xm3.nsg13_lv_nmos", "f1_m2_buffer_mixer"),
     ("onoise_n.xmix.xm5.nsg13_lv_nmos", "f1_m2_buffer_mixer"),
     ("onoise_rseries1", "f1_other"),
