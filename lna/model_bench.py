@@ -5,6 +5,7 @@ import json
 import os
 import re
 import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -394,14 +395,20 @@ def figures_of_run(folder):
 
     # The specification compares the designs at tt, but the sweep is cheap, so every corner
     # prints it and the datasheet can show how the benefit moves.
+    # A sweep with no matched point in the budget leaves the sweep's figures out and says so,
+    # so that the row cp_benefit, at tt, fails for want of its figure while model_nf still reads.
     rows = model.sweep(blocks, devices, SWEEP_FINGERS, SWEEP_CP)
     write_sweep(folder, rows)
-    with_cp, without_cp = model.best(rows, with_cp=True), model.best(rows, with_cp=False)
-    figures["cp_benefit_db"] = without_cp["nf_db"] - with_cp["nf_db"]
-    figures["best_nf_with_cp_db"] = with_cp["nf_db"]
-    figures["best_nf_without_cp_db"] = without_cp["nf_db"]
-    summary["optima"] = {"with_cp": with_cp, "without_cp": without_cp,
-                         "with_cp_at_drawn_width": model.best(rows, with_cp=True, fingers=built.fingers)}
+    try:
+        with_cp, without_cp = model.best(rows, with_cp=True), model.best(rows, with_cp=False)
+        summary["optima"] = {"with_cp": with_cp, "without_cp": without_cp,
+                             "with_cp_at_drawn_width": model.best(rows, with_cp=True, fingers=built.fingers)}
+    except model.ModelError as error:
+        print(f"lna.model_bench: {error}; cp_benefit_db and the best NFs are not printed at {corner}", file=sys.stderr)
+    else:
+        figures["cp_benefit_db"] = without_cp["nf_db"] - with_cp["nf_db"]
+        figures["best_nf_with_cp_db"] = with_cp["nf_db"]
+        figures["best_nf_without_cp_db"] = without_cp["nf_db"]
     (folder / "model.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
     return figures
 
