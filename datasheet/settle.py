@@ -23,24 +23,27 @@ def edges(time, signal, level, rising):
     return found
 
 
-def measure(time, data, vdd):
-    """The wake bench's figures after the last rising en, which need no wake pulse.
+def last_enable(time, data, vdd):
+    """Every rising en, and the record from the fall of en before the last one.
 
-    The record is cut at the fall of en before that enable, so gain that settled after an
-    earlier enable does not count.
+    The cut keeps gain that settled after an earlier enable from counting.
     """
     en = data["v(en)"]
     rises = edges(time, en, vdd / 2, rising=True)
     if not rises:
         raise wake.WakeDataError("en never rises through vdd/2")
+    falls = [at for at in edges(time, en, vdd / 2, rising=False) if at < rises[-1]]
+    kept = time >= falls[-1] if falls else np.ones(time.size, dtype=bool)
+    return rises, time[kept], {name: values[kept] for name, values in data.items()}
+
+
+def measure(time, data, vdd):
+    """The wake bench's figures after the last rising en, which need no wake pulse."""
+    rises, time, data = last_enable(time, data, vdd)
     enable = rises[-1]
     if time[-1] - enable < wake.AFTER_ENABLE_NS * 1e-9:
         raise wake.WakeDataError(f"the record ends {(time[-1] - enable) * 1e9:.0f} ns after the last enable, "
                                  f"short of {wake.AFTER_ENABLE_NS:.0f} ns")
-    falls = [at for at in edges(time, en, vdd / 2, rising=False) if at < enable]
-    kept = time >= falls[-1] if falls else np.ones(time.size, dtype=bool)
-    time, data = time[kept], {name: values[kept] for name, values in data.items()}
-
     figures = wake.settling(time, data, enable)
     del figures["vc_v"]
     wake_high = np.any(data["v(wake)"][time > enable] > vdd / 2)

@@ -2,9 +2,14 @@
 
 import itertools
 import math
+import re
+from collections import namedtuple
 from dataclasses import dataclass
 
 import numpy as np
+
+from lna.nf import design_point
+from lna.post import Figures, PostError, kit_parameter, number, parameters, read_raw, subcircuit_text, text_of
 
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
@@ -740,3 +745,164 @@ def netlist(coil, source, keep_out):
         f".ends {coil.name}",
         "",
     ])
+
+
+# reading a model netlist back
+
+class ModelNetlistError(PostError):
+    """A coil's model netlist or the kit model's law that does not read as netlist() and the kit write them."""
+
+
+@dataclass(frozen=True)
+class Header:
+    name: str
+    inductance_nh: float
+    segments: int
+    current_sheet_nh: float
+    deviation_percent: float
+    magic_ff: float
+    turns: int
+    width_um: float
+    gap_um: float
+    inner_um: float
+    outer_um: float
+    keep_out_um: tuple
+    space_um: float
+    body: str
+
+
+HEADER_LINES = {
+    "name": r"^\* (\w+): model of the drawn spiral, written by layout/coil_model\.py from \S+$",
+    "inductance": r"^\* L (\S+) nH from (\d+) segments \(current-sheet expression (\S+) nH, (\S+)%; .*\); "
+                  r"Rdc \S+ ohm; Magic (\S+) fF$",
+    "geometry": r"^\* (\d+) turns of (\S+) um at (\S+) um, inner (\S+) um and outer (\S+) um flat to flat(.*)$",
+}
+
+
+def read_header(path, name):
+    """The geometry and L that netlist() writes into the head of a coil's model netlist, held to the PCell
+    parameters of its xl1."""
+    text, found = text_of(path), {}
+    for key, pattern in HEADER_LINES.items():
+        match = re.search(pattern, text, re.M)
+        if not match:
+            raise ModelNetlistError(f"{path}: no {key} line in the header; make coils writes it")
+        found[key] = match.groups()
+    if found["name"][0] != name:
+        raise ModelNetlistError(f"{path}: the header names {found['name'][0]}, not {name}")
+    keep_out = re.fullmatch(r"; keep-out (\S+) x (\S+) um", found["geometry"][-1])
+    if not keep_out:
+        raise ModelNetlistError(f"{path}: no keep-out in the header; make coils writes it")
+    body = subcircuit_text(path, name)
+    instance = re.search(r"(?m)^xl1 \S+ \S+ \S+ inductor2 (.*)$", body)
+    if not instance:
+        raise ModelNetlistError(f"{path}: no inductor2 instance xl1")
+    try:
+        inductance, segments, current_sheet, deviation, magic = found["inductance"]
+        turns, width, gap, inner, outer = found["geometry"][:-1]
+        pcell = {key: number(value) for key, value in parameters(instance[1].split()).items()
+                 if key in ("w", "s", "d", "nr_r")}
+        header = Header(name, float(inductance), int(segments), float(current_sheet), float(deviation), float(magic),
+                        int(turns), float(width), float(gap), float(inner), float(outer),
+                        (float(keep_out[1]), float(keep_out[2])), pcell["s"] * 1e6, body)
+    except (ValueError, KeyError) as error:
+        raise ModelNetlistError(f"{path}: an unreadable header or PCell parameter ({error})") from None
+
+    # The PCell draws the gap between turns 10 nm wider than its s.
+    drawn = (pcell["w"] * 1e6, pcell["s"] * 1e6 + PCELL_GRID, pcell["d"] * 1e6)
+    if pcell["nr_r"] != header.turns or any(abs(value - measured) > 1.5 * PCELL_GRID for value, measured in
+                                            zip(drawn, (header.width_um, header.gap_um, header.inner_um))):
+        raise ModelNetlistError(f"{path}: the header's turns, width, gap and inner diameter disagree with the "
+                                "PCell parameters of xl1")
+    return header
+
+
+def skin_sections(headers):
+    """The R-L sections of the skin ladder, one count for every coil, with each oxide capacitor half of Magic's."""
+    sections = set()
+    for name, header in headers.items():
+        sections.add(len(re.findall(r"\brskin\d*=", header.body)))
+        oxide = [float(value) for value in re.findall(r"(?m)^cox_\w+ \S+ \S+ (\S+)f$", header.body)]
+        if len(oxide) != 2 or any(abs(value - header.magic_ff / 2) > 0.03 for value in oxide):
+            raise ModelNetlistError(f"{name}: the oxide capacitors {oxide} fF are not half of Magic's "
+                                    f"{header.magic_ff:g} fF at each end")
+    if len(sections) != 1 or 0 in sections:
+        raise ModelNetlistError(f"the coils' skin ladders have {sorted(sections)} sections")
+    return sections.pop()
+
+
+@dataclass(frozen=True)
+class MetalLaw:
+    sheet: float
+    slope: float
+    centre: float
+    step: float
+    tc1: float
+
+    def at(self, rppd):
+        """TopMetal2's sheet resistance in ohm/sq where the kit's rppd reads rppd ohm/sq."""
+        return self.sheet + self.slope * (rppd - self.centre) / self.step
+
+
+def metal_law(path):
+    """How the series resistors of inductor2's model follow the kit's resistor corner and the temperature."""
+    text = text_of(path)
+    law = re.search(r"(?m)^\.param metal = \{1 \+ (\S+) \* \(rsh_rppd - (\S+)\) / (\S+) / (\S+)\}\s*$", text)
+    if not law:
+        raise ModelNetlistError(f"{path}: no .param metal = {{1 + a * (rsh_rppd - b) / c / d}}")
+    tc1 = set(re.findall(r"(?m)^r\w+ .* tc1=(\S+)\s*$", text))
+    if len(tc1) != 1:
+        raise ModelNetlistError(f"{path}: the series resistors carry {len(tc1)} values of tc1 where one is expected")
+    slope, centre, step, sheet = (float(value) for value in law.groups())
+    if abs(sheet - METALS["TopMetal2"].sheet) > 1e-9:
+        raise ModelNetlistError(f"{path}: the metal scales from {sheet * 1e3:g} mOhm/sq, not TopMetal2's "
+                                f"{METALS['TopMetal2'].sheet * 1e3:g} mOhm/sq")
+    return MetalLaw(sheet, slope, centre, step, float(tc1.pop()))
+
+
+# reading the coil bench back
+
+BENCH_RAW = "coil.raw"
+BenchCorner = namedtuple("BenchCorner", "temperature nominal sheet figures sweep")
+
+
+def symbol(name):
+    return name.removeprefix("coil_")
+
+
+def same_models(headers, netlist, what):
+    """Each coil's subcircuit in a run's netlist (netlist(name) gives its file) is the model of its header."""
+    differing = [name for name, header in headers.items() if subcircuit_text(netlist(name), name) != header.body]
+    if differing:
+        raise ModelNetlistError(f"{what} simulated other models of {', '.join(differing)} than the headers were "
+                                "read from; make coils and the sign-off runs are not of one model")
+
+
+def bench_sweep(folder, names):
+    """Frequency and each coil's L (nH), Q and R (ohm) from the coil bench, held to its run.log at 2.44 GHz."""
+    raw = read_raw(folder / BENCH_RAW)
+    frequency = raw.values[:, 0].real
+    if raw.names[0] != "frequency" or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ModelNetlistError(f"{raw.path}: not a rising frequency sweep")
+    at = design_point(raw, DESIGN_HZ)
+    curves = {f"{kind}_{symbol(name)}": raw.vector(f"{kind}_{symbol(name)}").real for name in names for kind in "lqr"}
+    for vector, values in curves.items():
+        if np.any(values <= 0):
+            raise ModelNetlistError(f"{raw.path}: {vector} is not positive at {np.count_nonzero(values <= 0)} of "
+                                    f"{values.size} points; the file holds no sweep of it")
+    Figures(folder / "run.log").hold({name: values[at] for name, values in curves.items()}, curves, folder,
+                                     f" at {DESIGN_HZ / 1e9:g} GHz")
+    return frequency, curves
+
+
+def bench_corner(folder, headers, law):
+    """One corner of the coil bench on the models of headers: the figures of its log, the temperature,
+    TNOM, TopMetal2's sheet and the sweep."""
+    same_models(headers, lambda name: folder / "cells.spice", folder)
+    figures = Figures(folder / "run.log")
+    temperatures = set(re.findall(r"(?m)^Doing analysis at TEMP = (\S+) and TNOM = (\S+)$", figures.path.read_text()))
+    if len(temperatures) != 1:
+        raise ModelNetlistError(f"{figures.path}: {len(temperatures)} different lines of TEMP and TNOM where one is "
+                                "expected")
+    sheet = law.at(kit_parameter(folder / "run.sp", "cornerRES.lib", "rsh_rppd"))
+    return BenchCorner(*(float(value) for value in temperatures.pop()), sheet, figures, bench_sweep(folder, headers))

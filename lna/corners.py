@@ -1,6 +1,7 @@
 """Worst value of each specification row over the corners of a sign-off run."""
 
 import argparse
+import collections
 import csv
 import dataclasses
 import math
@@ -8,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from lna.post import PostError, spice_lines
+from lna.post import PostError, spice_lines, subcircuit_text
 
 ROOT = Path(__file__).resolve().parents[1]
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -105,8 +106,9 @@ def read_values(path):
 # configuration
 
 def load_configuration(config_path, root=ROOT):
-    """[[spec]], [[bench]] and [[cell]] entries and [library] tables of a configuration and every file it includes."""
-    tables = {"spec": [], "bench": [], "cell": [], "library": []}
+    """[[spec]], [[bench]], [[cell]] and [[corner]] entries and [library] tables of a configuration and every file
+    it includes."""
+    tables = {"spec": [], "bench": [], "cell": [], "corner": [], "library": []}
     read = set()
 
     def load(path, chain):
@@ -267,6 +269,78 @@ def worst_of_corners(records, rows, expected=None):
     return worst
 
 
+def read_run(run, config_path, root=ROOT, expected=None):
+    """A sign-off run's records, the rows of its configuration, and each row's worst value."""
+    records = read_values(Path(run) / "spec" / "values.csv")
+    rows = read_rows(config_path, root)
+    return records, rows, worst_of_corners(records, rows, expected)
+
+
+def corners_of(records, row, first="tt"):
+    """The places a row has values at, the first corner ahead of the others by name."""
+    return sorted({record.where for record in records if record.row == row}, key=lambda where: (where != first, where))
+
+
+def values_at(records, row, places, run):
+    """{place: value} of one row, exactly one value at each place."""
+    found = {where: [record.value for record in records if (record.row, record.where) == (row, where)]
+             for where in places}
+    for where, values in found.items():
+        if len(values) != 1:
+            raise ValuesError(f"{run}: {len(values)} values of row {row} at {where} where one is expected")
+    return {where: values[0] for where, values in found.items()}
+
+
+def extracted_blocks(run, cells):
+    """True when a run simulated every one of the drawn cells extracted, False when none.
+
+    signoff names a schematic netlist CELL.schematic.spice in the run's netlists folder. This tells
+    a folder of `signoff sim --schematic` from one of `signoff run`, which values.csv and read_rows()
+    cannot. A run with some of the cells extracted is refused.
+    """
+    netlists = Path(run) / "netlists"
+    if not netlists.is_dir():
+        raise ValuesError(f"{netlists}: no such folder")
+    schematic = {cell for cell in cells if (netlists / f"{cell}.schematic.spice").is_file()}
+    if schematic and schematic != set(cells):
+        raise ValuesError(f"{run}: {', '.join(sorted(schematic))} simulated as schematics and the other drawn "
+                          "blocks extracted; the datasheet takes a full `signoff run`")
+    for cell in [] if schematic else cells:
+        if not (netlists / f"{cell}.spice").is_file():
+            raise ValuesError(f"{netlists / cell}.spice: no such file")
+    return not schematic
+
+
+def same_design(reference, run, top="lna"):
+    """Two runs, each (run folder, bench folder of it), simulated the same netlists and the same top-level
+    subcircuit in the bench's deck."""
+    def files(folder):
+        folder = Path(folder) / "netlists"
+        if not folder.is_dir():
+            raise ValuesError(f"{folder}: no such folder")
+        return {path.relative_to(folder): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+    ours, theirs = files(reference[0]), files(run[0])
+    differing = sorted(str(name) for name in set(ours) | set(theirs) if ours.get(name) != theirs.get(name))
+    if subcircuit_text(reference[1] / "run.sp", top) != subcircuit_text(run[1] / "run.sp", top):
+        differing.append(f"the subcircuit {top}")
+    if differing:
+        raise ValuesError(f"{run[0]} and {reference[0]} were run on different designs ({', '.join(differing)} "
+                          "differ)")
+
+
+def bench_folder(run, bench, corner):
+    """The one folder of a bench at a corner in a run, where signoff adds any `at` setting to the corner's name
+    (as in tt_wake_on_0.0)."""
+    folder = Path(run) / "spec" / bench
+    if not folder.is_dir():
+        raise ValuesError(f"{folder}: no such folder")
+    found = [path for path in folder.iterdir() if path.is_dir() and (path.name == corner or path.name.startswith(f"{corner}_"))]
+    if len(found) != 1:
+        raise ValuesError(f"{folder}: {len(found)} run folders where one at {corner} is expected")
+    return found[0]
+
+
 def table(worst):
     lines = [("Row", "Limit", "Worst", "Unit", "Where", "Source")]
     for item in worst.values():
@@ -274,6 +348,53 @@ def table(worst):
         lines.append((item.row, bar, f"{item.value:.5g}", item.unit, item.where, item.source))
     widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines)
+
+
+# the results table of the README and the datasheet
+
+FORMATS = {"dB": "{:.2f}", "ns": "{:.1f}", "mW": "{:.2f}", "uA": "{:.2f}", "GHz": "{:.3f}", "dBm": "{:.1f}"}
+ResultLine = collections.namedtuple("ResultLine", "label limit typical worst source")
+
+
+def markdown(headings, lines):
+    """A Markdown table of text cells."""
+    def cells(line):
+        return "|" + "|".join(f" {cell} " if cell else " " for cell in line) + "|"
+    return "\n".join([cells(headings), "|" + "---|" * len(headings)] + [cells(line) for line in lines])
+
+
+def quantity(value, unit):
+    text = FORMATS.get(unit, "{:.4g}").format(value)
+    return f"{text} {unit}" if unit else text
+
+
+def limit_text(row):
+    parts = [f"{word} {bound:g}" for word, bound in (("at least", row.min), ("at most", row.max)) if bound is not None]
+    return " and ".join(parts) + (f" {row.unit}" if row.unit else "")
+
+
+def result_lines(records, rows, worst, labels, typical="tt"):
+    """A ResultLine for each row with a limit: the rows that labels names first, in its order and with its
+    labels, then the others in the configuration's order. The typical cell gives the value at the typical corner, or the span of
+    its mismatch samples where the row runs only those."""
+    lines = []
+    for name in [name for name in labels if name in rows] + [name for name in rows if name not in labels]:
+        row, item = rows[name], worst.get(name)
+        if item is None and (row.min, row.max) != (None, None):
+            raise ValuesError(f"row {name} has no worst value")
+        if item is None:
+            continue
+        at_typical = [record.value for record in records if (record.row, record.where) == (name, typical)]
+        samples = [record.value for record in records if record.row == name and record.where.startswith(f"{typical} sample ")]
+        if len(at_typical) > 1:
+            raise ValuesError(f"row {name} has {len(at_typical)} values at {typical}")
+        typical_text = (quantity(at_typical[0], row.unit) if at_typical else "not run" if not samples else
+                        f"{FORMATS.get(row.unit, '{:.4g}').format(min(samples))} to {quantity(max(samples), row.unit)}")
+        label = ("Stretch: " if row.stretch else "") + labels.get(name, name)
+        label += f", {row.samples} mismatch samples" if row.samples else ""
+        lines.append(ResultLine(label, limit_text(row), typical_text, f"{quantity(item.value, row.unit)} ({item.where})",
+                                item.source))
+    return lines
 
 
 def main(arguments=None, root=ROOT):
@@ -286,7 +407,7 @@ def main(arguments=None, root=ROOT):
     config = options.config or root / "signoff" / f"{options.run.name}.toml"
     expected = [name.strip() for name in options.rows.split(",") if name.strip()] if options.rows else None
     try:
-        worst = worst_of_corners(read_values(options.run / "spec" / "values.csv"), read_rows(config, root), expected)
+        _, _, worst = read_run(options.run, config, root, expected)
     except PostError as error:
         sys.exit(f"lna.corners: {error}")
     print(table(worst))

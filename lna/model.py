@@ -241,6 +241,13 @@ class Prediction:
     contributions: dict  # F - 1 by group
 
 
+# predict()'s groups of F - 1, in words
+GROUP_NAMES = {
+    "coils": "Lg and Ls (coil loss)", "cdc": "Cdc", "g1_rest": "the rest at g1 (Rb, bias and wake leg)", "m1": "M1",
+    "cascode": "M2 and its gate bias", "tank": "Ld and the load (Cd, Rq)", "buffer_and_mixer": "buffer and mixer pair",
+}
+
+
 def stamp(matrix, a, b, admittance):
     """A two-terminal admittance between nodes a and b (None is ground)."""
     for node in (a, b):

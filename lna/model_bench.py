@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from lna import model, nf
-from lna.post import PostError, number, parameters, read_raw, report, subcircuit_words
+from lna.post import PostError, agree, number, parameters, read_raw, report, subcircuit_text, subcircuit_words, text_of
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "model"
@@ -160,6 +160,21 @@ def design_coils(path=ROOT / "design" / "lna.spice"):
     if set(coils) != {"lg", "ls", "ld"}:
         raise ModelBenchError(f"{path}: Lg, Ls and Ld not all found")
     return coils
+
+
+def lumped_coils(deck):
+    """{coil_lg, coil_ls, coil_ld: L in H} of the lumped coils in a run's top level, and their series loss in
+    ohm per H."""
+    loss = re.findall(r"(?m)^r\w* \S+ \S+ \{(\S+)\*l\}\s*$", subcircuit_text(deck, "coil"))
+    if len(loss) != 1:
+        raise ModelBenchError(f"{deck}: no lumped coil subcircuit with one resistor of k*l")
+    top, inductance = subcircuit_text(deck, "lna"), {}
+    for name in ("lg", "ls", "ld"):
+        values = re.findall(rf"(?m)^x{name} \S+ \S+ coil l=(\S+)\s*$", top)
+        if len(values) != 1:
+            raise ModelBenchError(f"{deck}: the top level has no lumped coil x{name}")
+        inductance[f"coil_{name}"] = number(values[0])
+    return inductance, float(loss[0])
 
 
 # --- block runs ---
@@ -343,13 +358,81 @@ def reference(folder):
     return nf.measure(ac, noise, core_devices)
 
 
+SWEEP_HEADER = ["fingers", "cp_pf", "lg_nh", "ls_nh", "nf_db", "s11_db", "gain_db", "in_budget"]
+
+
 def write_sweep(folder, rows):
     with open(folder / "sweep.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["fingers", "cp_pf", "lg_nh", "ls_nh", "nf_db", "s11_db", "gain_db", "in_budget"])
+        writer.writerow(SWEEP_HEADER)
         for row in rows:
             writer.writerow([row["fingers"], f"{row['cp'] * 1e12:.3f}", f"{row['lg'] * 1e9:.4f}", f"{row['ls'] * 1e9:.4f}",
                              f"{row['nf_db']:.4f}", f"{row['s11_db']:.2f}", f"{row['gain_db']:.3f}", int(row["in_budget"])])
+
+
+def read_sweep(path):
+    """write_sweep()'s file as {column: values}, refusing one that is cut short or garbled."""
+    text = text_of(path)
+    if not text.endswith("\n"):
+        raise ModelBenchError(f"{path}: no line end after the last line; the file is cut short")
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or lines[0] != SWEEP_HEADER:
+        raise ModelBenchError(f"{path}: header is not {','.join(SWEEP_HEADER)}")
+    if len(lines) < 2:
+        raise ModelBenchError(f"{path}: a header and no rows")
+    try:
+        values = np.array([[float(value) for value in line] for line in lines[1:]])
+    except ValueError:
+        raise ModelBenchError(f"{path}: an unreadable number") from None
+    if values.shape[1] != len(SWEEP_HEADER) or not np.all(np.isfinite(values)):
+        raise ModelBenchError(f"{path}: rows of the wrong length, or nan or inf")
+    if not set(np.unique(values[:, 7])) <= {0.0, 1.0}:
+        raise ModelBenchError(f"{path}: in_budget is not 0 or 1")
+    return {name: values[:, index] for index, name in enumerate(SWEEP_HEADER)}
+
+
+def read_summary(path):
+    """The model.json that figures_of_run() writes, refusing one without the built design or the optima."""
+    try:
+        summary = json.loads(text_of(path))
+        for arm in ("with_cp", "without_cp"):
+            for key in ("fingers", "cp", "nf_db"):
+                float(summary["optima"][arm][key])
+        for key in ("fingers", "cp", "lg", "ls"):
+            float(summary["design"][key])
+        summary["figures"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ModelBenchError(f"{path}: unreadable or incomplete ({type(error).__name__}: {error})") from None
+    return summary
+
+
+def sweep_optima(sweep, within_budget):
+    """read_sweep()'s point of lowest model NF with Cp (cp > 0) and without it, inside the coil budget or anywhere.
+
+    Ties go to the fewest fingers and then the least Cp, so the pick does not depend on the order
+    of the rows.
+    """
+    picks = {}
+    for arm, chosen in (("with_cp", sweep["cp_pf"] > 0), ("without_cp", sweep["cp_pf"] == 0)):
+        index = np.flatnonzero(chosen & (sweep["in_budget"] == 1) if within_budget else chosen)
+        if index.size == 0:
+            raise ModelBenchError(f"the sweep has no point {arm.replace('_', ' ')}"
+                                  f"{' within the coil budget' if within_budget else ''}")
+        best = index[np.lexsort((sweep["cp_pf"][index], sweep["fingers"][index], sweep["nf_db"][index]))[0]]
+        picks[arm] = {name: float(values[best]) for name, values in sweep.items()}
+    return picks
+
+
+def held_optima(sweep, summary, path):
+    """The sweep's optima within the coil budget and anywhere; those within it must be the optima in summary."""
+    budgeted = sweep_optima(sweep, within_budget=True)
+    for arm, pick in budgeted.items():
+        optimum, what = summary["optima"][arm], f"{path}: optimum {arm.replace('_', ' ')} against model.json"
+        agree(pick["nf_db"], float(optimum["nf_db"]), what)
+        if (pick["fingers"], pick["cp_pf"]) != (float(optimum["fingers"]), round(float(optimum["cp"]) * 1e12, 3)):
+            raise ModelBenchError(f"{what}: {pick['fingers']:.0f} fingers and {pick['cp_pf']:.3f} pF against "
+                                  f"{optimum['fingers']} fingers and {float(optimum['cp']) * 1e12:.3f} pF")
+    return budgeted, sweep_optima(sweep, within_budget=False)
 
 
 def figures_of_run(folder):

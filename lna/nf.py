@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from lna.post import PostError, read_raw, report, subcircuit_words
+from lna.post import Figures, PostError, read_raw, report, subcircuit_words
 
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
@@ -38,6 +38,10 @@ GROUPS = (
 )
 OTHER_GROUP = "f1_other"
 FIGURES = ("f1_coils", "f1_rb", "f1_m1", "f1_tank", "f1_m2_buffer_mixer")
+GROUP_NAMES = {
+    "f1_coils": "Lg and Ls (coil loss)", "f1_rb": "Rb", "f1_m1": "M1", "f1_tank": "Ld and the load (Cd, Rq)",
+    "f1_m2_buffer_mixer": "M2, buffer and mixer pair", "f1_other": "bias, wake leg and switches",
+}
 
 
 class NoiseDataError(PostError):
@@ -110,6 +114,21 @@ def group_of(path, core_devices):
     return OTHER_GROUP
 
 
+def source_noise(gain):
+    """The 290 K source's noise density at the output in V^2/Hz, for a source-to-output voltage gain."""
+    return 4 * BOLTZMANN * T0_KELVIN * SOURCE_OHMS * gain ** 2
+
+
+def over_frequency(ac, noise):
+    """Frequency, NF and gain from rfin to rfout in dB at every point of the ac and noise sweeps."""
+    frequency = ac.values[:, 0].real
+    if frequency.size != noise.values.shape[0] or np.any(np.abs(noise.values[:, 0].real - frequency) > GRID_TOLERANCE_HZ):
+        raise NoiseDataError(f"{ac.path} and {noise.path}: the ac and noise sweeps are not on one grid")
+    source, pin, output = (ac.vector(name) for name in AC_VECTORS)
+    nf_db = 10 * np.log10(1 + noise.vector("onoise_spectrum").real ** 2 / source_noise(np.abs(output / source)))
+    return frequency, nf_db, 20 * np.log10(np.abs(output / pin))
+
+
 def measure(ac, noise, core_devices, required=FIGURES):
     if not np.iscomplexobj(ac.values):
         raise NoiseDataError(f"{ac.path}: the ac file holds real data; expected an AC analysis")
@@ -134,7 +153,7 @@ def measure(ac, noise, core_devices, required=FIGURES):
         raise NoiseDataError(f"source-to-output gain {gain:.5g} from {ac.path} and {noise_gain:.5g} from "
                              f"{noise.path} differ by more than {GAIN_AGREEMENT:.0%}; the files are not of one run")
 
-    source_term = 4 * BOLTZMANN * T0_KELVIN * SOURCE_OHMS * gain ** 2
+    source_term = source_noise(gain)
     factor = 1 + onoise ** 2 / source_term
     figures = {
         "nf_db": 10 * math.log10(factor),
@@ -158,6 +177,16 @@ def measure(ac, noise, core_devices, required=FIGURES):
     for figure in FIGURES + (OTHER_GROUP,):
         figures[figure] = groups.get(figure, 0.0) / source_term
     return figures
+
+
+def sweep_of_run(folder):
+    """over_frequency() of a noise bench run, held at 2.44 GHz to the figures its post printed."""
+    ac = read_raw(folder / AC_FILE)
+    frequency, nf_db, gain_db = over_frequency(ac, read_raw(folder / NOISE_FILE))
+    at = design_point(ac)
+    Figures(folder / "post.log").hold({"nf_db": nf_db[at], "gain_db": gain_db[at]}, ("nf_db", "gain_db"), folder,
+                                      f" at {DESIGN_HZ / 1e9:g} GHz")
+    return frequency, nf_db, gain_db
 
 
 def figures_of_run(folder):

@@ -10,9 +10,11 @@ from pathlib import Path
 
 from lna import nf
 from lna.model_bench import deck, netlist_facts
-from lna.post import PostError, number, parameters, read_raw
+from lna.post import PostError, number, parameters, read_raw, text_of
 
 ROOT = Path(__file__).resolve().parents[1]
+HEADER = ("design", "M1 fingers", "Cp (pF)", "Lg (nH)", "Ls (nH)", "model NF (dB)", "transistor NF (dB)", "gain (dB)",
+          "S11 at 2.44 GHz (dB)")
 
 
 def unmerged(text):
@@ -116,6 +118,30 @@ def scale_mb(lines, factor):
     return out
 
 
+def read_table(path, summary):
+    """main()'s table as its text and {design: figures}, held to the model NF of the built design in summary,
+    the run's model.json."""
+    lines = [line for line in text_of(path).splitlines() if line.strip()]
+    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines]
+    if len(cells) < 2 or cells[0] != list(HEADER) or not set("".join(cells[1])) <= set("-"):
+        raise PostError(f"{path}: not the table that lna/optima.py writes")
+    rows = {}
+    for row in cells[2:]:
+        if len(row) != len(HEADER):
+            raise PostError(f"{path}: a row of {len(row)} cells")
+        try:
+            rows[row[0]] = [float(value) for value in row[1:]]
+        except ValueError:
+            raise PostError(f"{path}: an unreadable number in the row {row[0]}") from None
+    if "built" not in rows or len(rows) < 2:
+        raise PostError(f"{path}: the rows are {', '.join(rows) or 'none'}; the built design and an optimum are expected")
+    built = summary["figures"]["model_nf_db"]
+    if abs(rows["built"][4] - built) > 0.006:
+        raise PostError(f"{path}: model NF {rows['built'][4]:.2f} dB of the built design against {built:.2f} dB "
+                        "in the run's model.json; the table is of another run, so run lna.optima again")
+    return "\n".join(lines), rows
+
+
 def main(run_folder, spice_init, out):
     summary = json.loads((Path(run_folder) / "model.json").read_text())
     built = summary["design"]
@@ -124,8 +150,7 @@ def main(run_folder, spice_init, out):
                       ("with_cp_at_drawn_width", "best with Cp at the drawn width")):
         row = summary["optima"][arm]
         cases.append((name, row["fingers"], row["cp"], row["lg"], row["ls"], row["nf_db"]))
-    lines = ["| design | M1 fingers | Cp (pF) | Lg (nH) | Ls (nH) | model NF (dB) | transistor NF (dB) | gain (dB) | S11 at 2.44 GHz (dB) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
     for name, fingers, cp, lg, ls, model_nf in cases:
         figures = run(run_folder, spice_init, out, name.replace(" ", "_"), fingers, cp, lg, ls)
         lines.append(f"| {name} | {fingers} | {cp * 1e12:.3f} | {lg * 1e9:.3f} | {ls * 1e9:.3f} | {model_nf:.2f} | "

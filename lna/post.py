@@ -1,5 +1,7 @@
 """Raw-file reading, run folder and figure printing shared by the bench posts."""
 
+import json
+import math
 import os
 import re
 import sys
@@ -142,6 +144,87 @@ def subcircuit_words(text, cell):
         elif inside:
             found.append(words)
     return found
+
+
+def text_of(path, errors="strict"):
+    """A file's text, refusing a file that is not there."""
+    if not Path(path).is_file():
+        raise PostError(f"{path}: no such file")
+    return Path(path).read_text(errors=errors)
+
+
+class Figures(dict):
+    """The 'name = number' lines of a run's log, as report() and ngspice's .meas print them, each name once."""
+
+    def __init__(self, path):
+        super().__init__()
+        self.path = Path(path)
+        for name, text in re.findall(r"(?m)^[ \t]*(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", text_of(path, "replace")):
+            try:
+                value = float(text)
+            except ValueError:
+                continue
+            if name in self:
+                raise PostError(f"{path}: {name} is printed twice")
+            if not math.isfinite(value):
+                raise PostError(f"{path}: {name} = {text} is not a finite number")
+            self[name] = value
+
+    def __missing__(self, name):
+        raise PostError(f"{self.path}: no figure {name}")
+
+    def hold(self, measured, names, what, at=""):
+        """Each named figure of a run's data against the one printed here; the figures, for more use."""
+        for name in names:
+            agree(measured[name], self[name], f"{what}: {name}{at}")
+        return self
+
+
+# report() prints six significant digits.
+FIGURE_AGREEMENT = 1e-4
+
+
+def agree(value, printed, what):
+    if abs(value - printed) > FIGURE_AGREEMENT * max(1.0, abs(printed)):
+        raise PostError(f"{what}: {value:.6g} from the data against {printed:.6g} printed by the run; "
+                        "the files are not of one run")
+
+
+def summary_of_run(folder, name):
+    """The JSON summary that a post writes beside its log, its figures held to those the post printed."""
+    summary = json.loads(text_of(Path(folder) / name))
+    Figures(Path(folder) / "post.log").hold(summary["figures"], summary["figures"], folder)
+    return summary
+
+
+def deck_parameter(deck, name):
+    """A .param of a run's deck, the last setting winning as in ngspice."""
+    values = [word.partition("=")[2] for line in text_of(deck).splitlines()
+              if line.lower().startswith(".param ") for word in line.split()[1:] if word.partition("=")[0] == name]
+    if not values:
+        raise PostError(f"{deck}: no .param {name}")
+    return number(values[-1])
+
+
+def kit_parameter(deck, library, name):
+    """A .param of the kit's library section that a run's deck loads with .lib PATH SECTION."""
+    loads = re.findall(rf"(?m)^\.lib\s+(\S*{re.escape(library)})\s+(\w+)\s*$", text_of(deck))
+    if len(loads) != 1:
+        raise PostError(f"{deck}: {len(loads)} .lib lines of {library} where one is expected")
+    path, section = loads[0]
+    match = re.search(rf"(?ims)^\.lib\s+{section}\s*$(.*?)^\.endl", text_of(path))
+    values = re.findall(rf"(?m)^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", match[1]) if match else []
+    if len(values) != 1:
+        raise PostError(f"{path}: no .param {name} in section {section}")
+    return float(values[0])
+
+
+def subcircuit_text(path, cell):
+    """The lines of a subcircuit from .subckt to .ends as written, without comments and blank lines."""
+    match = re.search(rf"(?ms)^\.subckt {re.escape(cell)} .*?^\.ends\b[^\n]*", text_of(path))
+    if not match:
+        raise PostError(f"{path}: no subcircuit {cell}")
+    return "\n".join(line.strip() for line in match[0].splitlines() if line.strip() and not line.startswith("*"))
 
 
 def report(program, compute):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from lna.post import PostError, report
+from lna.post import Figures, PostError, report
 
 TOUCHSTONE_FILE = "lna.s2p"
 DESIGN_HZ = 2.44e9
@@ -91,11 +91,24 @@ def measure(network):
     }
 
 
-def figures_of_run(folder):
+def read_network(folder):
+    """The bench's network, refused where it is incomplete or its ports are swapped."""
     path = folder / TOUCHSTONE_FILE
     network = read_touchstone(path)
     check_port_order(network, path)
-    return measure(network)
+    return network
+
+
+def network_of_run(folder):
+    """read_network(), held to the figures the run's post printed."""
+    network = read_network(folder)
+    measured = measure(network)
+    Figures(folder / "post.log").hold(measured, measured, folder)
+    return network
+
+
+def figures_of_run(folder):
+    return measure(read_network(folder))
 
 
 if __name__ == "__main__":

@@ -5,13 +5,14 @@ import os
 import numpy as np
 
 from lna import post
-from lna.post import PostError, report
+from lna.post import Figures, PostError, deck_parameter, report
 
 TONE_HZ = 2.44e9
 WINDOW_PERIODS = 8
 SETTLE_BAND_DB = 1.0
 DC_BAND_V = 0.010
 FINAL_NS = 100.0
+FINAL_DRIFT_DB = 0.05
 AFTER_ENABLE_NS = 400.0
 RAW_FILE = "wake.raw"
 COLUMNS = ("v(rfin)", "v(rfout)", "v(en)", "v(wake)", "i(vdd)", "v(vc)")
@@ -110,6 +111,32 @@ def settling(time, data, enable):
         "t_vc_ns": (vc_at - enable) * 1e9,
         "vc_v": vc_final,
     }
+
+
+def check_final_gain(record, what):
+    """The gain over the record's final window must match the window before it.
+
+    A record that ends before the gain has settled moves the final value, and with it the settling
+    time, without any other sign: the wake deck cut at 500 ns after enable reads 10 ns short at
+    ss_cold without the wake pulse.
+    """
+    time, data, _ = record
+    starts, gains, _, span = gain_track(time, data["v(rfin)"], data["v(rfout)"])
+    last = starts >= time[-1] - FINAL_NS * 1e-9 - span
+    drift = np.median(gains[last]) - np.median(gains[(starts >= time[-1] - 2 * FINAL_NS * 1e-9 - span) & ~last])
+    if abs(drift) > FINAL_DRIFT_DB:
+        raise WakeDataError(f"{what}: the gain still moves by {drift:+.3f} dB over the last {FINAL_NS:g} ns; "
+                            "the record ends before the gain settles")
+
+
+def read_run(folder, raw_name=RAW_FILE, measure=measure, names=("wake_pulse_ns",)):
+    """A run's record (time, vectors, vdd) and its figures, measured as its post measures them (this
+    bench's or another on its record), held to the post's log and to a settled end."""
+    record = (*read_record(folder / raw_name), deck_parameter(folder / "run.sp", "vdd"))
+    figures = measure(*record)
+    Figures(folder / "post.log").hold(figures, ("t_settle_ns", "t_dc_ns", "gain_db") + tuple(names), folder)
+    check_final_gain(record, folder)
+    return record, figures
 
 
 def figures_of_run(folder):

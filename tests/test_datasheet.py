@@ -5,8 +5,9 @@ import pytest
 from spice_runs import CASES, run_ngspice
 
 from datasheet import settle
-from lna import corners, datasheet, nf, wake
-from lna.post import PostError, read_raw
+from lna import coil, corners, datasheet, model_bench, nf, optima, wake
+from lna import datasheet_render as render
+from lna.post import Figures, PostError, agree, kit_parameter, read_raw
 
 ROWS = {
     "nf": corners.Row("nf", "noise.nf_db", None, 4.0, "dB", (), 0, False, "extracted"),
@@ -31,7 +32,7 @@ def records(order):
 
 def lines_by_row(order):
     found = records(order)
-    lines = datasheet.result_lines(found, ROWS, corners.worst_of_corners(found, ROWS))
+    lines = corners.result_lines(found, ROWS, corners.worst_of_corners(found, ROWS), datasheet.LABELS)
     return {line.label: line for line in lines}
 
 
@@ -55,7 +56,7 @@ def test_table_takes_the_worst_it_is_given():
     found = records(1)
     worst = corners.worst_of_corners(found, ROWS)
     worst["nf"] = corners.Worst("nf", 3.9, "ff_hot", "dB", "schematic", "max", 4.0)
-    line = datasheet.result_lines(found, ROWS, worst)[0]
+    line = corners.result_lines(found, ROWS, worst, datasheet.LABELS)[0]
     assert (line.worst, line.source) == ("3.90 dB (ff_hot)", "schematic")
 
 
@@ -64,7 +65,7 @@ def test_row_without_a_worst_fails():
     worst = corners.worst_of_corners(found, ROWS)
     del worst["gain"]
     with pytest.raises(PostError, match="row gain has no worst value"):
-        datasheet.result_lines(found, ROWS, worst)
+        corners.result_lines(found, ROWS, worst, datasheet.LABELS)
 
 
 def test_readme_table_is_replaced_between_the_markers_alone():
@@ -87,7 +88,7 @@ def pads(tmp_path_factory):
 @pytest.mark.parametrize("loss", [6, 3])
 def test_pad_reads_its_loss_at_every_frequency(pads, loss):
     ac, noise = (read_raw(pads[loss] / name) for name in (nf.AC_FILE, nf.NOISE_FILE))
-    frequency, nf_db, gain_db = datasheet.nf_against_frequency(ac, noise)
+    frequency, nf_db, gain_db = nf.over_frequency(ac, noise)
     assert frequency.size == 46 and abs(frequency[0] - 2.0e9) < 1 and abs(frequency[-1] - 2.9e9) < 1
     assert np.all(np.abs(nf_db - loss) < 0.05)
     assert np.all(np.abs(gain_db + loss) < 0.05)
@@ -133,10 +134,10 @@ def test_settling_is_taken_after_the_second_enable(first, second):
 
 def test_record_that_ends_before_the_gain_settles_fails():
     time, data = record([20e-9], [60e-9])
-    datasheet.check_final_gain((time, data, 1.2), "settled")
+    wake.check_final_gain((time, data, 1.2), "settled")
     data["v(rfout)"] = 0.8 + (data["v(rfout)"] - 0.8) * (1 + 0.2 * time / time[-1])
     with pytest.raises(PostError, match="ramping: the gain still moves by \\+0.1"):
-        datasheet.check_final_gain((time, data, 1.2), "ramping")
+        wake.check_final_gain((time, data, 1.2), "ramping")
 
 
 def test_short_record_fails():
@@ -159,24 +160,24 @@ def test_missing_run_files_fail(tmp_path):
 def test_figures_must_be_printed_once_and_finite(tmp_path):
     log = tmp_path / "post.log"
     log.write_text("nf_db = 2.70077\ngain_db = 19.371\n")
-    figures = datasheet.printed_figures(log)
+    figures = Figures(log)
     assert figures == {"nf_db": 2.70077, "gain_db": 19.371}
     with pytest.raises(PostError, match="no figure f1_m1"):
-        datasheet.figure(figures, "f1_m1", log)
+        figures["f1_m1"]
     log.write_text("nf_db = 2.7\nnf_db = 2.8\n")
     with pytest.raises(PostError, match="printed twice"):
-        datasheet.printed_figures(log)
+        Figures(log)
     log.write_text("nf_db = nan\n")
     with pytest.raises(PostError, match="not a finite number"):
-        datasheet.printed_figures(log)
+        Figures(log)
     with pytest.raises(PostError, match="no such file"):
-        datasheet.printed_figures(tmp_path / "run.log")
+        Figures(tmp_path / "run.log")
 
 
 def test_data_that_disagree_with_the_printed_figure_fail():
-    datasheet.agree(2.700771, 2.70077, "nf_db")
+    agree(2.700771, 2.70077, "nf_db")
     with pytest.raises(PostError, match="not of one run"):
-        datasheet.agree(2.7108, 2.70077, "nf_db")
+        agree(2.7108, 2.70077, "nf_db")
 
 
 SWEEP = "fingers,cp_pf,lg_nh,ls_nh,nf_db,s11_db,gain_db,in_budget\n20,0.000,11.1658,1.3126,2.8952,-192.55,23.046,0\n"
@@ -192,7 +193,7 @@ SWEEP = "fingers,cp_pf,lg_nh,ls_nh,nf_db,s11_db,gain_db,in_budget\n20,0.000,11.1
 def test_bad_sweep_fails(tmp_path, text, message):
     (tmp_path / "sweep.csv").write_text(text)
     with pytest.raises(PostError, match=message):
-        datasheet.read_sweep(tmp_path / "sweep.csv")
+        model_bench.read_sweep(tmp_path / "sweep.csv")
 
 
 OPTIMA = """| design | M1 fingers | Cp (pF) | Lg (nH) | Ls (nH) | model NF (dB) | transistor NF (dB) | gain (dB) | S11 at 2.44 GHz (dB) |
@@ -205,15 +206,15 @@ OPTIMA = """| design | M1 fingers | Cp (pF) | Lg (nH) | Ls (nH) | model NF (dB) 
 def test_optima_of_another_run_fail(tmp_path):
     path = tmp_path / "optima.md"
     path.write_text(OPTIMA)
-    text, rows = datasheet.read_optima(path, {"figures": {"model_nf_db": 2.7240}})
+    text, rows = optima.read_table(path, {"figures": {"model_nf_db": 2.7240}})
     assert rows["best without Cp"][5] == 2.63
     with pytest.raises(PostError, match="another run"):
-        datasheet.read_optima(path, {"figures": {"model_nf_db": 2.81}})
+        optima.read_table(path, {"figures": {"model_nf_db": 2.81}})
     path.write_text(OPTIMA.replace("| built |", "| drawn |"))
     with pytest.raises(PostError, match="built design"):
-        datasheet.read_optima(path, {"figures": {"model_nf_db": 2.7240}})
+        optima.read_table(path, {"figures": {"model_nf_db": 2.7240}})
     with pytest.raises(PostError, match="no such file"):
-        datasheet.read_optima(tmp_path / "missing.md", {"figures": {"model_nf_db": 2.7240}})
+        optima.read_table(tmp_path / "missing.md", {"figures": {"model_nf_db": 2.7240}})
 
 
 # the template
@@ -224,7 +225,7 @@ TEMPLATE = "# Wake\n\nThe gain settles after ${settle_ns} ns at ${corner}.\n\n${
 def test_template_is_filled_and_its_prose_refilled():
     corner = "tt" + " and ss_cold" * 12
     values = {"settle_ns": "52.0", "corner": corner, "table": "| a | b |\n|---|---|"}
-    text = datasheet.wrapped(datasheet.fill(TEMPLATE, values))
+    text = render.wrapped(render.fill(TEMPLATE, values))
     head, prose, table = text.split("\n\n")
     assert head == "# Wake"
     assert prose.replace("\n", " ") == f"The gain settles after 52.0 ns at {corner}."
@@ -236,7 +237,7 @@ def test_list_items_are_refilled_at_their_depth():
     text = ("- The coils are lumped models with ${loss} ohm of\n  series loss per nH.\n"
             "- The drawn coils' models:\n  - L is the sum of the partial inductances of centerline filaments "
             "in one plane. No EM solver is\n    run.\n")
-    lines = datasheet.wrapped(datasheet.fill(text, {"loss": "2"})).splitlines()
+    lines = render.wrapped(render.fill(text, {"loss": "2"})).splitlines()
     assert lines[0] == "- The coils are lumped models with 2 ohm of series loss per nH."
     assert lines[2].startswith("  - L is the sum") and lines[3] == "    run."
     assert max(len(line) for line in lines) <= 100
@@ -244,20 +245,20 @@ def test_list_items_are_refilled_at_their_depth():
 
 def test_placeholder_without_a_value_fails():
     with pytest.raises(PostError, match="no value for the placeholder corner"):
-        datasheet.fill(TEMPLATE, {"settle_ns": "52.0", "table": ""})
+        render.fill(TEMPLATE, {"settle_ns": "52.0", "table": ""})
 
 
 def test_value_without_a_placeholder_fails():
     values = {"settle_ns": "52.0", "corner": "tt", "table": "", "gain_db": "19.06"}
     with pytest.raises(PostError, match="no placeholder for the value gain_db"):
-        datasheet.fill(TEMPLATE, values)
+        render.fill(TEMPLATE, values)
 
 
 def test_template_takes_formatted_text_alone():
     with pytest.raises(PostError, match="settle_ns are not formatted text"):
-        datasheet.fill(TEMPLATE, {"settle_ns": 52.0, "corner": "tt", "table": ""})
+        render.fill(TEMPLATE, {"settle_ns": 52.0, "corner": "tt", "table": ""})
     with pytest.raises(PostError, match="starts no placeholder"):
-        datasheet.fill(TEMPLATE + "costs $ 5\n", {"settle_ns": "52.0", "corner": "tt", "table": ""})
+        render.fill(TEMPLATE + "costs $ 5\n", {"settle_ns": "52.0", "corner": "tt", "table": ""})
 
 
 def test_the_template_and_the_sections_agree():
@@ -292,8 +293,8 @@ def sweep_of(points):
 @pytest.mark.parametrize("order", [1, -1])
 def test_optima_anywhere_and_within_the_budget(order):
     sweep = sweep_of(POINTS[::order])
-    anywhere = datasheet.sweep_optima(sweep, within_budget=False)
-    budgeted = datasheet.sweep_optima(sweep, within_budget=True)
+    anywhere = model_bench.sweep_optima(sweep, within_budget=False)
+    budgeted = model_bench.sweep_optima(sweep, within_budget=True)
     assert (anywhere["without_cp"]["fingers"], anywhere["without_cp"]["nf_db"]) == (120, 2.58)
     assert anywhere["without_cp"]["in_budget"] == 0
     assert (anywhere["with_cp"]["fingers"], anywhere["with_cp"]["cp_pf"]) == (120, 0.025)
@@ -305,9 +306,9 @@ def test_optima_anywhere_and_within_the_budget(order):
 
 def test_optimum_within_the_budget_needs_a_point_there():
     sweep = sweep_of([point[:5] + (0,) for point in POINTS])
-    assert datasheet.sweep_optima(sweep, within_budget=False)["with_cp"]["nf_db"] == 2.6
+    assert model_bench.sweep_optima(sweep, within_budget=False)["with_cp"]["nf_db"] == 2.6
     with pytest.raises(PostError, match="no point with cp within the coil budget"):
-        datasheet.sweep_optima(sweep, within_budget=True)
+        model_bench.sweep_optima(sweep, within_budget=True)
 
 
 # the folders of the runs outside the nominal sequence
@@ -339,12 +340,12 @@ def netlists(folder, extracted, schematic):
 
 def test_extracted_run_needs_every_drawn_block(tmp_path):
     drawn = datasheet.DRAWN_CELLS
-    assert datasheet.extracted_blocks(netlists(tmp_path / "all", drawn, ["mixer_pair"])) is True
-    assert datasheet.extracted_blocks(netlists(tmp_path / "none", [], [*drawn, "mixer_pair"])) is False
-    with pytest.raises(datasheet.DatasheetError, match="lna_load"):
-        datasheet.extracted_blocks(netlists(tmp_path / "mixed", ["lna_core", "lna_buffer"], ["lna_load"]))
+    assert corners.extracted_blocks(netlists(tmp_path / "all", drawn, ["mixer_pair"]), drawn) is True
+    assert corners.extracted_blocks(netlists(tmp_path / "none", [], [*drawn, "mixer_pair"]), drawn) is False
+    with pytest.raises(corners.ValuesError, match="lna_load"):
+        corners.extracted_blocks(netlists(tmp_path / "mixed", ["lna_core", "lna_buffer"], ["lna_load"]), drawn)
     with pytest.raises(PostError, match="lna_buffer"):
-        datasheet.extracted_blocks(netlists(tmp_path / "missing", ["lna_core", "lna_load"], []))
+        corners.extracted_blocks(netlists(tmp_path / "missing", ["lna_core", "lna_load"], []), drawn)
 
 
 # the drawn coils
@@ -367,12 +368,12 @@ csub_b sub_b vss 29.9f
 def test_coil_header_gives_the_geometry(tmp_path):
     path = tmp_path / "coil_ld.spice"
     path.write_text(COIL_HEADER)
-    header = datasheet.coil_header(path, "coil_ld")
+    header = coil.read_header(path, "coil_ld")
     assert (header.turns, header.width_um, header.space_um, header.gap_um) == (4, 10.0, pytest.approx(5.01), 5.02)
     assert (header.inner_um, header.outer_um, header.keep_out_um) == (186.0, 296.12, (356.14, 356.14))
     assert (header.inductance_nh, header.current_sheet_nh, header.deviation_percent) == (5.75, 6.0, -4.2)
     assert header.body.splitlines()[0] == ".subckt coil_ld LA LB vss"
-    assert datasheet.skin_sections({"coil_ld": header}) == 2
+    assert coil.skin_sections({"coil_ld": header}) == 2
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -385,7 +386,7 @@ def test_coil_header_short_of_a_figure_fails(tmp_path, edit, message):
     path = tmp_path / "coil_ld.spice"
     path.write_text(COIL_HEADER.replace(*edit))
     with pytest.raises(PostError, match=message):
-        datasheet.coil_header(path, "coil_ld")
+        coil.read_header(path, "coil_ld")
 
 
 COIL_LOG = """l_lg                =  5.570218e+00
@@ -427,13 +428,13 @@ def coil_raw(title, points):
 
 def coil_folder(folder, raw, log=COIL_LOG):
     folder.mkdir()
-    (folder / datasheet.COIL_RAW).write_text(raw)
+    (folder / coil.BENCH_RAW).write_text(raw)
     (folder / "run.log").write_text(log)
     return folder
 
 
 def test_coil_sweep_is_read_and_held_to_the_run_log(tmp_path):
-    frequency, curves = datasheet.coil_sweep(coil_folder(tmp_path / "tt", coil_raw("coil bench, three points", COIL_POINTS)))
+    frequency, curves = coil.bench_sweep(coil_folder(tmp_path / "tt", coil_raw("coil bench, three points", COIL_POINTS)), datasheet.COILS)
     assert list(frequency) == [1e9, 2.44e9, 5e9]
     assert curves["l_lg"][1] == 5.570218 and curves["q_ld"][2] == 16.29437
     assert set(curves) == {f"{kind}_{coil}" for kind in "lqr" for coil in ("lg", "ls", "ld")}
@@ -441,13 +442,14 @@ def test_coil_sweep_is_read_and_held_to_the_run_log(tmp_path):
 
 def test_coil_raw_without_a_sweep_fails(tmp_path):
     with pytest.raises(PostError, match="l_lg is not positive at 2 of 3 points; the file holds no sweep"):
-        datasheet.coil_sweep(coil_folder(tmp_path / "tt", coil_raw("coil bench, meas over the sweep", NO_SWEEP_POINTS)))
+        coil.bench_sweep(coil_folder(tmp_path / "tt", coil_raw("coil bench, meas over the sweep", NO_SWEEP_POINTS)),
+                         datasheet.COILS)
 
 
 def test_coil_raw_of_another_run_fails(tmp_path):
     folder = coil_folder(tmp_path / "tt", coil_raw("coil bench, three points", COIL_POINTS), COIL_LOG.replace("1.062776e+01", "1.085547e+01"))
     with pytest.raises(PostError, match="q_lg at 2.44 GHz.*not of one run"):
-        datasheet.coil_sweep(folder)
+        coil.bench_sweep(folder, datasheet.COILS)
 
 
 def test_metal_sheet_follows_the_kit_resistor_corner(tmp_path):
@@ -458,12 +460,12 @@ def test_metal_sheet_follows_the_kit_resistor_corner(tmp_path):
     library.write_text(".LIB res_typ\n  .param rsh_rppd  = 260.0\n.ENDL res_typ\n"
                        ".LIB res_wcs\n  .param rsh_rppd  = 286.0\n.ENDL res_wcs\n")
     (tmp_path / "run.sp").write_text(f".lib {library} res_wcs\n")
-    law = datasheet.metal_law(model)
+    law = coil.metal_law(model)
     assert law.tc1 == 3.8e-3
-    assert law.at(datasheet.kit_parameter(tmp_path, "cornerRES.lib", "rsh_rppd")) == pytest.approx(14.5e-3)
+    assert law.at(kit_parameter(tmp_path / "run.sp", "cornerRES.lib", "rsh_rppd")) == pytest.approx(14.5e-3)
     model.write_text(model.read_text().replace("tc1=3.8e-3\nr2", "tc1=3.9e-3\nr2"))
     with pytest.raises(PostError, match="2 values of tc1"):
-        datasheet.metal_law(model)
+        coil.metal_law(model)
 
 
 def test_lumped_coils_come_from_the_deck(tmp_path):
@@ -471,10 +473,10 @@ def test_lumped_coils_come_from_the_deck(tmp_path):
     deck.write_text(".subckt coil a b l=1n\nl1 a mid {l}\nr1 mid b {2e9*l}\n.ends coil\n"
                     ".subckt lna rfin rfout en wake iref vdd vss\nxlg rfin g_in coil l=5.51n\n"
                     "xls s1 vss coil l=1.95n\nxld vdd d2 coil l=6n\n.ends lna\n")
-    inductance, loss = datasheet.lumped_coils(deck)
+    inductance, loss = model_bench.lumped_coils(deck)
     assert inductance == {"coil_lg": pytest.approx(5.51e-9), "coil_ls": pytest.approx(1.95e-9),
                           "coil_ld": pytest.approx(6e-9)}
     assert loss == 2e9
     deck.write_text(deck.read_text().replace("xld vdd d2 coil l=6n", "xld vdd d2 vss coil_ld"))
     with pytest.raises(PostError, match="no lumped coil xld"):
-        datasheet.lumped_coils(deck)
+        model_bench.lumped_coils(deck)

@@ -177,7 +177,9 @@ amplifier settles as follows, against the nominal sequence from the sign-off run
 
 ${no_wake_table}
 
-${no_wake_verdict}
+${no_wake_verdict} Enable without the pulse lies outside the specification's nominal sequence, so it
+is given here and not as a row. A host that skips the pulse must allow ${no_wake_slowest_ns} ns
+(${no_wake_slowest}) before it relies on the gain.
 
 ### Enable again after a short power-down
 
@@ -236,8 +238,9 @@ specification's lumped models in ${run_name} and the drawn coils' models in ${dr
 
 ${amplifier_table}
 
-${drawn_finding} The drain tank's centre frequency at tt is ${tank_lumped} GHz on the lumped coils
-and ${tank_drawn} GHz on the drawn ones.
+Over the corners the drawn coils change the NF by ${nf_change} dB and the gain by
+${gain_change} dB. ${drawn_finding} The drain tank's centre frequency at tt is ${tank_lumped} GHz on
+the lumped coils and ${tank_drawn} GHz on the drawn ones.
 
 ## Estimated rather than simulated
 
