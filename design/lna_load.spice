@@ -2,24 +2,30 @@
 .subckt lna_load d2 lowgain en vdd vss
 
 * tank capacitor
-* Sized with M2, M3 and the extracted wiring on d2 to centre the tank on 2.44 GHz with the 6 nH coil.
+* Centres the tank on 2.44 GHz with the 6 nH coil, M2, M3, the extracted wiring on d2, the off
+* low-gain branch and the top level's leads.
 xcd d2 vdd cap_cmim w=13.7u l=13.7u
 
 * de-Q resistor
-* Together with the coil loss it sets a loaded Q of about 3.2 (Rp about 300 ohm),
-* low enough that the +-10% spread of cap_cmim costs little gain.
+* Together with the coil loss it sets a loaded Q of about 3.3 (Rp about 310 ohm), low enough
+* that the +-10% spread of cap_cmim costs little gain. 785 ohm at tt, longer than the 4.9 um
+* before the low-gain branch, whose off loss it makes up.
 xrq d2 vdd vss rppd w=2u l=5.8u b=0
 
 * low-gain branch
-* Rlow, the MIM and the switch come to about 100 ohm, which takes Rp to a quarter.
-xrlow d2 nl vss rppd w=5u l=1.5u b=0
-* top plate on Rlow, so the bottom plate's substrate load sits at the switch
+* With the MIM's 22 ohm of reactance, Rlow and the switch come to about 95 ohm at tt, which takes
+* the tank's Rp of about 310 ohm to a quarter: a step of 11.2 dB at ss_hot to 13.0 dB at ff_cold.
+* 77 ohm at tt (83 ohm at ss_hot)
+xrlow d2 nl vss rppd w=6u l=1.5u b=0
+* 3 pF; top plate on Rlow, so the bottom plate's substrate load sits at the switch
 xclow nl nsw cap_cmim w=45u l=45u
+* sized at ss_hot, where its on-resistance is highest: 22 ohm there, 16 ohm at tt
 xsw nsw gsw vss vss sg13_lv_nmos w=40u l=0.13u ng=10
 
 * switch bias
-* The off switch's drain sits at half the supply, so that d2's swing turns on neither its
-* channel nor its junction. The divider hangs from en, so it draws nothing in power-down.
+* The off switch's drain sits at half the supply, so that d2's swing of up to 0.7 V turns on
+* neither its channel nor its junction. The divider hangs from en, so it draws nothing in
+* power-down; 65 kohm each, 9 uA from en in high gain, about 100 ns with the MIM.
 xrbt en nsw vss rhigh w=0.5u l=20u b=0
 xrbb nsw vss vss rhigh w=0.5u l=20u b=0
 

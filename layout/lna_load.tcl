@@ -7,7 +7,7 @@ set cd_w 13.7; set cd_l 13.7
 set rq_w 2;     set rq_l 5.8
 
 # low-gain branch, the same in both cells (total width, length, fingers)
-set rlow_w 5;   set rlow_l 1.5
+set rlow_w 6;   set rlow_l 1.5
 set clow_w 45;  set clow_l 45
 set sw_w 40;    set sw_l 0.13;  set sw_ng 10
 set rb_w 0.5;   set rb_l 20
