@@ -69,13 +69,13 @@ def test_row_without_a_worst_fails():
 
 
 def test_readme_table_is_replaced_between_the_markers_alone():
-    start, end = datasheet.MARKERS
+    start, end = render.MARKERS
     text = f"# title\n\nbefore\n{start}\n| old |\n{end}\nafter\n"
-    new = datasheet.replace_results(text, "| new |\n")
+    new = render.replace_results(text, "| new |\n", "README.md")
     assert new == f"# title\n\nbefore\n{start}\n\n| new |\n\n{end}\nafter\n"
-    assert datasheet.replace_results(new, "| new |\n") == new
-    with pytest.raises(PostError, match="markers"):
-        datasheet.replace_results(text.replace(end, ""), "| new |\n")
+    assert render.replace_results(new, "| new |\n", "README.md") == new
+    with pytest.raises(PostError, match="README.md: the markers"):
+        render.replace_results(text.replace(end, ""), "| new |\n", "README.md")
 
 
 # NF against frequency, on matched pads at 290 K

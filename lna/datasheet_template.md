@@ -17,6 +17,7 @@ gate straight to its operating point.
 | rfout | output | AC-coupled output to the mixer gate |
 | en | input | enable, high = on, CMOS levels from the host's sequencer |
 | wake | input | pulse that rises with en, 50 ns nominal, 30 to 100 ns accepted |
+| lowgain | input | 1 = low-gain mode, 0 = the specification's mode; CMOS levels from the host's gain control, may change at any time |
 | iref | input | 50 uA reference current into the bias diode, shunted to vss in power-down |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
@@ -50,8 +51,10 @@ signoff/lna_load.toml` and `signoff run signoff/lna_buffer.toml` in the folders 
 worst value is the one with the least margin to the limit over every corner and mismatch sample of
 the row (lna/corners.py). 'Extracted' means lna_core, lna_load and lna_buffer from their layouts
 (capacitance only) with the mixer pair, the next stage's input, as a schematic, and 'model' is the
-two-port model of lna/model.py. A row that the configuration does not run at tt says 'not run'
-there.
+two-port model of lna/model.py. The top level's leads between the blocks and the coils are
+estimates in every run (Estimated rather than simulated). The rows named 'Low gain' run with
+lowgain = 1, every other row in the specification's mode. A row that the configuration does not
+run at tt says 'not run' there.
 
 ${results_table}
 
@@ -105,6 +108,36 @@ while M1 runs near the zero of its third-order transconductance, so IIP3 lies fa
 P1dB + 10 dB. The compression bench steps at 10 ps, which reads P1dB about 0.01 dB high and the
 small-signal gain about 0.03 dB low against 5 ps (compression bench at ss_cold on the extracted
 core, before the load and buffer were drawn; doc/design_failures.md).
+
+## Gain modes
+
+The pin lowgain selects a gain step for strong inputs. In low gain a switch in lna_load closes a
+branch of Rlow (rppd, 77 ohm at tt), a 3 pF MIM and the switch itself (16 ohm at tt) from d2 to vss,
+which takes the drain tank's Rp of about 310 ohm to a quarter. The input stage, its bias and vc are
+not touched, so the input match, the wake and the power-down current stay as they are. While the
+switch is off, its drain sits at half the supply through a divider of two 65 kohm rhigh resistors
+from en, so that d2's swing at compression turns on neither its channel nor its junction, and the
+divider draws nothing in power-down. lowgain may change while enabled, in power-down and with en.
+
+The table gives both modes at every corner from `signoff run signoff/lna.toml` in ${run_name}
+(${kind}). The noise, sparam, compression and iip3 benches run at lowgain 0 and at lowgain 1, and
+in low gain the compression bench's steps above the first move up by 9 dB, to -1 dBm. The gain_step
+bench switches lowgain up and down once through a kit buffer with a 1 mV 2.44 GHz tone at the
+input, and times the gain into a 1 dB band around its new value after each edge. Its windows of
+eight tone periods set a resolution of about 1.6 ns, close to the times it reads. The least step is
+${step_worst} at ${step_where}.
+
+${gain_modes_table}
+
+![gain modes](gain_modes.png)
+
+*NF and gain against frequency in both modes at ${gain_modes_corners}, noise bench at lowgain 0
+and 1, ${kind}, run ${run_name}. The grey band is 2.40 to 2.48 GHz.*
+
+In low gain the noise of the tank, the buffer and the mixer pair counts more against the smaller
+gain ahead of it, so the NF rises. P1dB moves up by nearly the whole step, because the follower's
+swing sets it in high gain. IIP3 rises by less and not at every corner, because M1's own
+third-order products do not fall with the step.
 
 ## Noise contributions at tt
 
@@ -264,6 +297,10 @@ the lumped coils and ${tank_drawn} GHz on the drawn ones.
 - The mixer pair is a load on rfout (the next stage's input pair on its own supply), not a mixer.
 - The extracted blocks carry capacitance only: no wiring resistance and no inductance of the
   drawn lines.
+- The top level is not drawn. Its leads between the blocks and the coils are estimates from the
+  floorplan sketch (doc/floorplan.md): each a TopMetal2 pi in design/lna_leads.spice with the
+  sheet resistance at the corner's temperature, the inductance of a straight bar and the area and
+  fringe capacitance (design/wire.spice).
 - The two-port model (lna/model.py) is fitted to transistor runs at each corner and is compared
   with the whole amplifier in transistors by the row model_nf; the width and Cp sweep is the
   model's, and only its optima are run again in transistors.
@@ -276,8 +313,9 @@ the lumped coils and ${tank_drawn} GHz on the drawn ones.
 
 ![lna_load](lna_load_layout.png)
 
-*The drawn load, lna_load: Cd with its top plate on d2 and Rq beside it, from
-build/layout/lna_load.gds.*
+*The drawn load, lna_load: Cd with its top plate on d2 and Rq beside it at the top left, Rlow
+beside Rq, the low-gain switch and its driver in a row at the top right, the branch's MIM below
+and the bias divider at its right edge, from build/layout/lna_load.gds.*
 
 ![lna_buffer](lna_buffer_layout.png)
 
