@@ -27,20 +27,21 @@ rfin ─ Lg ─ g_in ─[Cdc]─ g1 ─ M1 ─ M2 ─ d2 ───────�
 iref ─ MBK on MB (M1 = 40 x MB, MBK = M2 / 40) ── VB ── Rb, M4's gate
 vc ─ stack MV2 on MV1 from a PMOS copy of iref, 8 x more during wake
 wake ─ replica leg (16 x MB at g1, PMOS mirror)     en ─ power-down pulls on g1, VB and vc
+lowgain ─ driver ─ switch closing Rlow and Clow from d2 to vss (lna_load), biased from en
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | lna_core | design/lna_core.spice, layout/lna_core.tcl | M1 (320/0.13 um), M2 cascode, Cp 0.075 pF, Cdc 6 pF, wide-swing cascode mirror (MB, MBK) and the vc stack, Rb 7.5 kohm (rhigh), wake replica leg, power-down switches, en and wake inverters, decaps; drawn, 164 x 89 um |
-| lna_load | design/lna_load.spice, layout/lna_load.tcl | Cd (cap_cmim, 15.82 um square) and Rq (rppd), loaded Q 3.23 at tt; drawn, 21 x 17 um |
+| lna_load | design/lna_load.spice, layout/lna_load.tcl | Cd (cap_cmim, 13.7 um square) and Rq (rppd, 785 ohm), loaded Q 3.27 at tt; the low-gain branch of Rlow (rppd, 77 ohm), a 3 pF MIM and an NMOS switch at vss, with its two-inverter driver from lowgain and a 2 x 65 kohm bias divider from en; drawn, 50 x 67 um |
 | lna_buffer | design/lna_buffer.spice, layout/lna_buffer.tcl | M3 follower, M4 sink (1.46 mA), Rf and Cf at M4's gate, Cc 1 pF to rfout; drawn, 62 x 42 um |
 | mixer_pair | design/mixer_pair.spice | the next stage's input pair as a load, on its own supply |
 | coil | design/coil.spice | Lg 5.51 nH, Ls 1.95 nH and Ld 6 nH, each with 2 ohm/nH (Q 7.5 at 2.4 GHz) |
-| lna | design/lna.spice | top level with the three coils |
+| lna | design/lna.spice, design/lna_leads.spice | top level with the three coils and the estimated leads between them and the blocks |
 | coil_lg, coil_ls, coil_ld | design/coil_lg.spice (and ls, ld), layout/coils.py, design/inductor2.spice | Lg, Ls and Ld drawn as the kit's octagonal spiral, with a model from their geometry (see Drawn coils) |
-| lna_load_drawn | design/lna_load_drawn.spice, layout/lna_load.tcl | lna_load with Cd 15.6 um square, for the amplifier on drawn coils; drawn, 20 x 16 um |
+| lna_load_drawn | design/lna_load_drawn.spice, layout/lna_load.tcl | lna_load with Cd 13.5 um square, for the amplifier on drawn coils; drawn, 50 x 67 um |
 | lna (drawn coils) | design/lna_drawn.spice | top level on the drawn coils and lna_load_drawn |
-| wire | design/wire.spice, layout/floorplan.py | a top-level TopMetal2 lead as a pi (series R and L, C to vss), with the lengths of the floorplan sketch in doc/floorplan.md |
+| wire | design/wire.spice, layout/floorplan.py | a top-level TopMetal2 lead as a pi (series R and L, C to vss), with the lengths of the floorplan sketch in doc/floorplan.md, used by design/lna_leads.spice |
 
 M1's drain current is held at 2.0 mA by a wide-swing cascode mirror. MBK, a copy of M2 at 1/40,
 sits on the diode MB, so MB sees M1's Vds at every corner, and vc comes from a small stack one
@@ -56,6 +57,7 @@ power-down.
 | en | enable, high = on, CMOS levels from the host's sequencer |
 | wake | pulse that rises with en, 50 ns nominal, 30 to 100 ns accepted |
 | iref | 50 uA reference current into the bias diode, shunted to vss in power-down |
+| lowgain | 1 = low-gain mode, 0 = the specification's mode; CMOS levels from the host's gain control, static, may change while enabled, in power-down and with en |
 | vdd, vss | 1.08 to 1.32 V supply |
 
 ## Results
@@ -166,12 +168,16 @@ layout/plot_layout.py (`make layout-plot`).
 layout/lna_load.tcl and layout/lna_buffer.tcl draw the load and the buffer the same way, from the
 drawing primitives in layout/common.tcl (rectangles, wires with their net check, via stacks, taps,
 device straps and MIM landings) that the three scripts source. In the load, Cd's top plate is on
-d2 and Rq stands beside it with its d2 head on one short TopMetal1 bar, so the load adds 4.9 fF of
-wiring to d2. In the buffer, M3 and M4 share one row over a substrate tap row, Rf and Cf hold
+d2 and Rq stands beside it with its d2 head on one short TopMetal1 bar. Rlow stands beside Rq with
+its d2 head joined to Rq's on Metal4, and its other head lands on the top plate of the branch's
+3 pF MIM, which lies under Cd. The switch and the two inverters of its driver sit in one row over a
+channel of Metal4 tracks (lowgain, lg_b, gsw), with the switch's drain taken up to Metal5 and
+onto the MIM's bottom plate, and the bias divider stands at the MIM's right edge. The same script
+draws lna_load_drawn with its own Cd. In the buffer, M3 and M4 share one row over a substrate tap row, Rf and Cf hold
 M4's gate, and Cc's bottom plate sits on the follower's source. Each block has its own
 configuration of kind analog (signoff/lna_load.toml, signoff/lna_buffer.toml) with DRC, LVS,
 extraction and one row on the block alone: the load's resonance with an ideal 6 nH (within 1% of
-the drawn design's 3.318 GHz at tt) and the buffer's loss from d2 into the mixer pair (at most
+the drawn design's 3.433 GHz at tt, with the low-gain branch off) and the buffer's loss from d2 into the mixer pair (at most
 3.0 dB at every corner).
 
 Magic writes each 4 um finger as its own transistor, 327 in the core and 84 in the buffer, and
@@ -292,7 +298,8 @@ from the last `make` run. Neither is part of CI.
 | benches/coil.sp | .ac 1 to 5 GHz of each coil's series branch, -1/Y12 (signoff/coils.toml) | l_lg, q_lg, r_lg, and the same for ls and ld |
 | benches/core_bias.sp | lna_core with its coils, 2 us from power-down (signoff/lna_core.toml) | id_ma, vc_mean |
 | benches/iip3.sp | three transients from the enabled operating point at 5 ps: two tones at 2.440 and 2.450 GHz at -45 and -35 dBm each, one tone at -35 dBm for the floor, lna/iip3.py | iip3_dbm, im3_slope, im3_floor_db |
-| benches/compression.sp | one 2.44 GHz tone stepped -40, -19, -16, -13, -10 dBm, 270 ns a step at 10 ps, lna/compression.py | ip1db_dbm, gain_small_db |
+| benches/compression.sp | one 2.44 GHz tone stepped -40, -19, -16, -13, -10 dBm (in low gain the last four 9 dB higher), 270 ns a step at 10 ps, lna/compression.py | ip1db_dbm, gain_small_db |
+| benches/gain_step.sp | transient from the enabled operating point with a 1 mV 2.44 GHz tone, lowgain up at 150 ns and down at 300 ns through a kit buffer, lna/gain_step.py | gain_high_db, gain_low_db, step_db, gain_return_db, t_low_ns, t_high_ns, t_settle_ns |
 | benches/load_f0.sp | .ac of lna_load alone with an ideal 6 nH coil (signoff/lna_load.toml) | f0_ghz, c_ff |
 | benches/buffer_loss.sp | .ac of lna_buffer alone into mixer_pair at 2.44 GHz (signoff/lna_buffer.toml) | loss_db, i_buffer_ma |
 | lna/model_bench.py with benches/model/*.sp | command: M1 alone, Cp and Cdc alone, the block run and the transistor reference at 2.44 GHz, then the model | nf_error_db, model_nf_db, transistor_nf_db, cp_benefit_db, F - 1 by group, M1's terms |

@@ -155,3 +155,19 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 **The two coil faults broke each other's build.** signoff builds the faults at the same time, and the kit's PCell library writes its preprocessed modules to fixed names in the temporary folder and deletes them after import, so one run's `make coils` found its file gone ("No such file or directory: '/tmp/via_stack_code_pre.py'") in one clean-clone CI run out of three. Four copies of layout/coils.py started at once failed 5 times in 12; with the library imported under a temporary folder of each run's own they failed none in 12.
 
 **The coil bench wrote no sweep.** Each `meas` in benches/coil.sp took the name of the vector it measured, so the scalar replaced the 1 to 5 GHz sweep before the raw file was written, and coil.raw held the 2.44 GHz value at its first point and zeros after it. The rows were right, since each measure read the sweep first. The bench now writes the sweep before it measures, and the datasheet refuses a coil file that holds no sweep.
+
+## Low-gain mode and the top level's leads
+
+**The low-gain 1 dB point at ff_cold lies above -4 dBm.** The compression bench was first to step up to -4 dBm in low gain. At ff_cold the gain there was 0.99 dB under its small-signal value and the post refused the run (`signoff sim` of the compression bench at lowgain=1, schematic). In low gain the steps above the first now move up by 9 dB, to -1 dBm.
+
+**The first inverter's drain never reached its strap.** The driver's first inverter was drawn at 0.5 um (NMOS) and 1 um (PMOS), where the one-finger strap is 0.2 um tall and left too little for its via. LVS found lg_b in two pieces and DRC a Metal2 area under 0.144 um². The two inverters are now 1 and 2 um, and 2 and 4 um.
+
+**The p-tap row reached vss only through the substrate.** LVS refused the switch, whose source tap row joined the rest of vss through the substrate alone. The tap row now runs into the Metal1 column along the bias divider's rings, and one Metal1 block between Rq's and Rlow's rings took away the two notches that DRC found where the vss spine met them.
+
+**The off branch and the leads pulled the tank to 2.29 GHz.** With the branch drawn and the leads in the top level, the tank bench read 2.2925 GHz and Rp 279 ohm at tt (`signoff sim` of the tank bench, drawn blocks extracted), and lna_load alone resonated at 3.056 GHz against 3.318 GHz before the branch: the off switch and the MIM's bottom plate put about 68 fF on d2 through Rlow. Cd went from 15.82 to 13.7 um square and Rq from 4.9 to 5.8 um, which gave 2.4424 GHz, Rp 311 ohm, and NF and gain at tt within 0.03 dB of the sign-off run before the branch. lna_load_drawn's Cd went from 15.6 to 13.5 um square (2.437 GHz on the drawn coils at tt).
+
+**The step at ss_hot came to 10.2 dB.** With Rlow 5 um wide the sign-off run read a step of 10.22 dB at ss_hot and 11.96 dB at ff_cold (extracted), 0.2 dB inside the row's floor, where the schematic had read 11.15 dB at ss_hot. Rlow is now 6 um wide (77 ohm at tt), for 11.17 dB at ss_hot and 12.96 dB at ff_cold (`signoff sim` of the gain_step bench, extracted).
+
+**The model bench had no noise group for the lowgain buffer.** The kit buffer that drives lowgain in every deck fell in none of the model bench's groups, and the bench stopped. It counts with the tank, whose branch it drives.
+
+**Fault coil_ohms_per_nh stopped being caught.** With the branch and the leads in place, the faulty design's width and Cp sweep found no matched point without Cp at ff_hot and ff_cold, so the model bench stopped before it printed model_nf there, and the fault check saw an error where it needs a fail (sign-off run before the fix; model_nf read 0.87 to 1.16 dB at the other three corners). When its sweep has no matched point, the bench now prints model_nf and leaves out the sweep's figures with a message, so the row cp_benefit at tt would still fail for want of its figure.

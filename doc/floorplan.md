@@ -25,7 +25,7 @@ landings, and every lead is one straight TopMetal2 bar.
 | Ls | 395 x 395 keep-out | (398, 0) | ports north, LA under s1 and LB to its east |
 | Ld | 356 x 356 keep-out | (843, 278) | ports west, LA below LB |
 | lna_core | 163.8 x 89.2 | (503, 463) | as drawn |
-| lna_load | 80 x 70 planned (21.1 x 17.0 drawn) | (713, 405) | d2 on the north edge, vdd on the east edge |
+| lna_load | 80 x 70 reserved (50.1 x 67.0 drawn) | (713, 405) | mirrored: vdd on the east edge, d2 near the north edge |
 | lna_buffer | 61.8 x 41.9 | (722, 501) | mirrored, d2 on its east edge |
 
 The boundary is 1199 x 701 um (0.84 mm²). The keep-outs are the coils' GDS extents, each with
@@ -49,13 +49,14 @@ Lg's LA, and rfout straight up from the buffer's TopMetal1 pin. en, wake, iref, 
 on the north edge above the core; they carry no RF and have no estimate. The corners below Lg and
 Ld (about 350 x 350 um and 356 x 278 um) are free, for example for supply decoupling.
 
-## lna_load's planned outline
+## lna_load's outline
 
-The low-gain mode adds a switched branch to lna_load: a 4 pF MIM block, an rppd resistor and an
-NMOS switch with a small driver, about 60 x 60 um. The floorplan therefore reserves 80 x 70 um for
-the load, against the 21 x 17 um drawn today, with d2 on its north edge facing the trunk and vdd
-on its east edge level with Ld's LA. The load's two leads assume those pins, so the redrawn load
-should put them there.
+The floorplan reserves 80 x 70 um for lna_load, which the low-gain branch grew from 21 x 17 um to
+50.1 x 67.0 um as drawn (a 3 pF MIM block, Rlow, the switch with its driver and the bias divider).
+Placed mirrored, the load has Cd's bottom plate, its vdd pin on Metal5, along the east edge level
+with Ld's LA, and its d2 pin (Rq's head, on TopMetal1) 8 um inside the north edge facing the trunk.
+The leads' lengths are those of the 80 x 70 um box, whose pins sit within a few um of the drawn
+ones.
 
 ## Wire estimates
 
