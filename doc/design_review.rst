@@ -11,7 +11,7 @@ the core was drawn and its mirror changed. From DR10 on each row names its run. 
 as schematics, as the benches ran before the load and buffer were drawn. From DR20 on it means
 lna_core, lna_load and lna_buffer from their layouts with the mixer pair as a schematic, as every
 bench of ``signoff run signoff/lna.toml`` now simulates it, and "the sign-off run" is the
-``make check`` whose figures stand in the README.
+``make signoff`` whose figures stand in the README.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +278,7 @@ bench of ``signoff run signoff/lna.toml`` now simulates it, and "the sign-off ru
        coil model between LA and LB (design/inductor2.spice) with Magic's capacitance of the
        spiral from LA and LB to substrate nodes. Each schematic names inductor2 with the PCell's
        parameters, which the kit's KLayout deck extracts as an inductor device.
-     - ``signoff run signoff/coils.toml`` in the ``make signoff`` run here: DRC, LVS and
+     - ``signoff run signoff/coils.toml`` in the sign-off run: DRC, LVS and
        extraction pass for coil_lg, coil_ls and coil_ld, and rows l and q at every corner (model
        from the drawn geometry), the least Q 7.62 (coil_lg at ss_hot). Fault coil_lg_turn_short (three turns drawn and netlisted) fails
        row l_lg at 3.13 to 3.22 nH; fault coil_lg_drawn_short (three turns drawn, four in the
@@ -307,7 +307,10 @@ bench of ``signoff run signoff/lna.toml`` now simulates it, and "the sign-off ru
      - Row iip3_low at 0 dBm lies above the IIP3 at d2 at ss_cold (-1.9 dBm in the reviewer's run).
      - A planned row out of reach at one corner
      - iip3_low at least -5 dBm; p1db_low carries the mode's purpose.
-     - Not built yet: signoff/pending, low-gain-mode.
+     - ``signoff run signoff/lna.toml`` in the sign-off run (extracted), row
+       iip3_low at lowgain = 1 at every corner: -0.4 dBm at ss_cold to 4.6 dBm (ff_hot), 3.8 dBm
+       at tt; row p1db_low -5.4 dBm (ss_cold) to -2.0 dBm. The datasheet's gain-modes table gives
+       IIP3 of both modes side by side.
    * - DR27
      - Wire estimates between the blocks planned as capacitance only, while the series
        resistance of 200 um of Metal5 would add about 0.18 each to F - 1 on g_in and s1 and take
@@ -315,18 +318,31 @@ bench of ``signoff run signoff/lna.toml`` now simulates it, and "the sign-off ru
      - Risk to rows nf and gain
      - g_in, s1, d2 and the coils' rail ends on TopMetal2, each estimate a pi with R at the
        corner's temperature, L of a straight bar and C.
-     - Not built yet: signoff/pending, wire-estimates.
+     - design/lna.spice joins the blocks and the coils through design/lna_leads.spice, ten
+       TopMetal2 pi estimates (design/wire.spice) with the lengths of doc/floorplan.md; the
+       drawn-coil top level uses the same leads. In the sign-off run (extracted):
+       row nf 2.07 to 3.12 dB (ss_hot), row gain 18.82 dB (ff_hot) to 20.09 dB, row tank_f0
+       2.4406 GHz at tt; on drawn coils tank_f0 2.435 GHz and every row met.
    * - DR28
      - The off low-gain branch loads d2 with about 94 fF and 0.17 mS, about 0.4 dB of gain.
      - Misses the plan's budget line
      - Cd re-centred and Rq raised with the branch in place.
-     - Not built yet: signoff/pending, low-gain-mode.
+     - Cd 15.82 to 13.7 um square and Rq 4.9 to 5.8 um long (785 ohm at tt), with the branch
+       and the leads in place. Against the sign-off run before both, the sign-off run
+       (extracted) reads NF 2.659 against 2.632 dB and gain 19.273 against 19.270 dB at tt, NF
+       3.123 against 3.068 dB and gain 18.874 against 18.855 dB at ss_hot, and tank_f0 2.4406
+       against 2.4407 GHz. Row load_f0 keeps its 1% band around the redrawn load's 3.433 GHz
+       (signoff/lna_load.toml, met).
    * - DR29
      - The low-gain switch's on-resistance is highest at ss_hot, not ss_cold, which leaves a step
        of about 10.7 dB there against a 10 dB floor.
      - Risk to row gain_step
      - The switch is sized at ss_hot.
-     - Not built yet: signoff/pending, low-gain-mode.
+     - The switch is 40/0.13 um in 10 fingers, 22 ohm on at ss_hot against 16 ohm at tt in a
+       scratch operating-point deck (schematic), and Rlow was widened from 5 to 6 um after a
+       sign-off run read a step of 10.22 dB at ss_hot (doc/design_failures.md). Row gain_step in
+       the sign-off run (extracted): 11.16 dB at ss_hot, 11.72 dB at ss_cold, 12.96 dB
+       at ff_cold; row gain_step_settle 2.6 ns at most.
 
 Noise breakdown at tt
 ---------------------

@@ -8,7 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-MAX_HEIGHT = 2000
+# a tall cell is drawn narrower, so that no picture is more than this high
+MAX_HEIGHT = 700
 
 
 def layer_properties():
@@ -63,8 +64,8 @@ def main():
 
     box = cellview.cell.dbbox()
     aspect = box.height() / box.width() if box.width() > 0 else 1.0
-    height = max(1, min(MAX_HEIGHT, round(arguments.width * aspect)))
-    view.save_image(arguments.png, arguments.width, height)
+    width = min(arguments.width, max(1, round(MAX_HEIGHT / aspect)))
+    view.save_image(arguments.png, width, max(1, round(width * aspect)))
     return 0
 
 

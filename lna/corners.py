@@ -375,8 +375,8 @@ def limit_text(row):
 
 def result_lines(records, rows, worst, labels, typical="tt"):
     """A ResultLine for each row with a limit: the rows that labels names first, in its order and with its
-    labels, then the others in the configuration's order. The typical cell gives the value at the typical corner, or the span of
-    its mismatch samples where the row runs only those."""
+    labels, then the others in the configuration's order. The typical cell gives the value at the typical corner (with
+    the row's own parameters, if it has any), or the span of its mismatch samples where the row runs only those."""
     lines = []
     for name in [name for name in labels if name in rows] + [name for name in rows if name not in labels]:
         row, item = rows[name], worst.get(name)
@@ -384,7 +384,9 @@ def result_lines(records, rows, worst, labels, typical="tt"):
             raise ValuesError(f"row {name} has no worst value")
         if item is None:
             continue
-        at_typical = [record.value for record in records if (record.row, record.where) == (name, typical)]
+        # a row run at its own parameters (at = {lowgain = 1}) has its typical value at "tt lowgain=1"
+        at_typical = [record.value for record in records if record.row == name
+                      and record.where.split(" ")[0] == typical and " sample " not in f"{record.where} "]
         samples = [record.value for record in records if record.row == name and record.where.startswith(f"{typical} sample ")]
         if len(at_typical) > 1:
             raise ValuesError(f"row {name} has {len(at_typical)} values at {typical}")

@@ -24,7 +24,7 @@ DATASHEET, README, OPTIMA = Path("doc/datasheet.md"), Path("README.md"), Path("b
 TEMPLATE = Path(__file__).with_name("datasheet_template.md")
 
 # the drawn coils, their own run and the amplifier's run on them, beside the sign-off of record
-COILS = ("coil_lg", "coil_ls", "coil_ld")
+COILS = render.COILS
 COIL_CONFIG, DRAWN_COIL_CONFIG = Path("signoff/coils.toml"), Path("signoff/lna_drawn_coils.toml")
 DRAWN_COIL_CELLS = ("lna_core", "lna_load_drawn", "lna_buffer")
 COIL_NETLISTS, COIL_MODEL = Path("build/coils"), Path("design/inductor2.spice")
@@ -259,6 +259,7 @@ def sweep_section(sources):
     optima_text, found = optima.read_table(sources.optima, summary)
     best = min((name for name in found if name != "built"), key=lambda name: found[name][5])
     built, figures = found["built"], summary["figures"]
+    fitting = sweep["cp_pf"][(sweep["fingers"] == built[0]) & (sweep["in_budget"] > 0)]
     lines = [[f"{name}, {coils}", f"{pick['fingers']:.0f}", f"{pick['cp_pf']:.3f}",
               f"{pick['lg_nh'] + pick['ls_nh']:.2f}", "yes" if pick["in_budget"] else "no", f"{pick['nf_db']:.2f}"]
              for picks, coils in ((budgeted, "within the budget"), (anywhere, "any coils"))
@@ -270,6 +271,8 @@ def sweep_section(sources):
         "best_nf_without_cp": f"{figures['best_nf_without_cp_db']:.2f}",
         "best_nf_with_cp": f"{figures['best_nf_with_cp_db']:.2f}", "cp_benefit": f"{figures['cp_benefit_db']:+.2f}",
         "g1_rest_ff": f"{figures['g1_rest_ff']:.0f}", "unbudgeted_fit": budget_finding(budgeted, anywhere),
+        "least_cp_in_budget": f"from {min(fitting):.3f} pF" if len(fitting) else "at no Cp of the sweep",
+        "built_coils": f"{built[2] + built[3]:.2f}", "model_s11_built": f"{figures['model_s11_db']:.1f}",
         "unbudgeted_table": markdown(["Optimum", "M1 fingers", "Cp (pF)", "Lg + Ls (nH)",
                                       f"Within {COIL_BUDGET_H * 1e9:g} nH", "Model NF (dB)"], lines),
     }
@@ -411,7 +414,7 @@ def drawn_coils_values(sources, drawn_run, headers):
 
 
 def gain_modes_section(sources):
-    """Both gain modes at every corner, and the gain against frequency in both at tt and the least step's corner."""
+    """Both gain modes at every corner, and the gain against frequency in both at tt and the worst step's corner."""
     run, (step_worst,), places = sources.signoff_run, sources.need("gain_step"), sources.corners_of("gain_step")
     step = {corner: Figures(bench(run, "gain_step", corner) / "post.log") for corner in places}
     def pair(name, figure, form):
@@ -462,7 +465,8 @@ def build(signoff_run, extra_runs, optima_path=ROOT / OPTIMA):
             raise DatasheetError(f"{section.__name__}: {name} is given by an earlier section too")
         values, pictures = values | section_values, pictures | section_pictures
     text = render.wrapped(render.fill(TEMPLATE.read_text(), values, shown(TEMPLATE)))
-    return text, pictures, render.replace_results(readme_text, table_text + "\n", README)
+    readme_text = render.replace_results(readme_text, table_text + "\n", README)
+    return text, pictures, render.replace_results(readme_text, values["gain_modes_table"] + "\n", README, render.GAIN_MARKERS)
 
 
 def main(arguments):

@@ -164,12 +164,12 @@ def design_coils(path=ROOT / "design" / "lna.spice"):
 
 
 def lumped_coils(deck):
-    """{coil_lg, coil_ls, coil_ld: L in H} of the lumped coils in a run's top level, and their series loss in
-    ohm per H."""
+    """{coil_lg, coil_ls, coil_ld: L in H} of the lumped coils in a run's top level (its subcircuit lna_wiring),
+    and their series loss in ohm per H."""
     loss = re.findall(r"(?m)^r\w* \S+ \S+ \{(\S+)\*l\}\s*$", subcircuit_text(deck, "coil"))
     if len(loss) != 1:
         raise ModelBenchError(f"{deck}: no lumped coil subcircuit with one resistor of k*l")
-    top, inductance = subcircuit_text(deck, "lna"), {}
+    top, inductance = subcircuit_text(deck, "lna_wiring"), {}
     for name in ("lg", "ls", "ld"):
         values = re.findall(rf"(?m)^x{name} \S+ \S+ coil l=(\S+)\s*$", top)
         if len(values) != 1:

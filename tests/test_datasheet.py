@@ -52,6 +52,14 @@ def test_table_shows_tt_and_the_worst(order):
     assert list(lines)[:2] == ["Noise figure at 2.44 GHz", "Gain, rfin to mixer gate, 2.44 GHz"]
 
 
+def test_row_at_its_own_parameters_shows_its_typical_value():
+    rows = {"nf_low": corners.Row("nf_low", "noise.nf_db", None, 8.0, "dB", (), 0, False, "extracted")}
+    found = [corners.Record("nf_low", where, value, "dB", "schematic")
+             for where, value in (("tt lowgain=1", 4.98), ("ff_hot lowgain=1", 5.80))]
+    line = corners.result_lines(found, rows, corners.worst_of_corners(found, rows), {})[0]
+    assert (line.typical, line.worst) == ("4.98 dB", "5.80 dB (ff_hot lowgain=1)")
+
+
 def test_table_takes_the_worst_it_is_given():
     found = records(1)
     worst = corners.worst_of_corners(found, ROWS)
@@ -471,8 +479,8 @@ def test_metal_sheet_follows_the_kit_resistor_corner(tmp_path):
 def test_lumped_coils_come_from_the_deck(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text(".subckt coil a b l=1n\nl1 a mid {l}\nr1 mid b {2e9*l}\n.ends coil\n"
-                    ".subckt lna rfin rfout en wake iref vdd vss\nxlg rfin g_in coil l=5.51n\n"
-                    "xls s1 vss coil l=1.95n\nxld vdd d2 coil l=6n\n.ends lna\n")
+                    ".subckt lna_wiring rfin g_in s1 d2 vdd vss\nxlg rfin g_in coil l=5.51n\n"
+                    "xls s1 vss coil l=1.95n\nxld vdd d2 coil l=6n\n.ends lna_wiring\n")
     inductance, loss = model_bench.lumped_coils(deck)
     assert inductance == {"coil_lg": pytest.approx(5.51e-9), "coil_ls": pytest.approx(1.95e-9),
                           "coil_ld": pytest.approx(6e-9)}
@@ -480,3 +488,12 @@ def test_lumped_coils_come_from_the_deck(tmp_path):
     deck.write_text(deck.read_text().replace("xld vdd d2 coil l=6n", "xld vdd d2 vss coil_ld"))
     with pytest.raises(PostError, match="no lumped coil xld"):
         model_bench.lumped_coils(deck)
+
+
+def test_gain_modes_table_has_its_own_markers():
+    results, gains = render.MARKERS, render.GAIN_MARKERS
+    text = f"{results[0]}\n| r |\n{results[1]}\n{gains[0]}\n| g |\n{gains[1]}\n"
+    new = render.replace_results(text, "| new |\n", "README.md", render.GAIN_MARKERS)
+    assert new == f"{results[0]}\n| r |\n{results[1]}\n{gains[0]}\n\n| new |\n\n{gains[1]}\n"
+    with pytest.raises(PostError, match="README.md: the markers"):
+        render.replace_results(text.replace(gains[0], ""), "| new |\n", "README.md", render.GAIN_MARKERS)

@@ -17,6 +17,7 @@ gate straight to its operating point.
 | rfout | output | AC-coupled output to the mixer gate |
 | en | input | enable, high = on, CMOS levels from the host's sequencer |
 | wake | input | pulse that rises with en, 50 ns nominal, 30 to 100 ns accepted |
+| lowgain | input | 1 = low-gain mode, 0 = the specification's mode; CMOS levels from the host's gain control, static, may change while enabled, in power-down and with en |
 | iref | input | 50 uA reference current into the bias diode, shunted to vss in power-down |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
@@ -54,6 +55,7 @@ rfin ─ Lg ─ g_in ─[Cdc]─ g1 ─ M1 ─ M2 ─ d2 ───────�
 iref ─ MBK on MB (M1 = 40 x MB, MBK = M2 / 40) ── VB ── Rb, M4's gate
 vc ─ stack MV2 on MV1 from a PMOS copy of iref, 8 x more during wake
 wake ─ replica leg (16 x MB at g1, PMOS mirror)     en ─ power-down pulls on g1, VB and vc
+lowgain ─ driver ─ switch closing Rlow and Clow from d2 to vss (lna_load), biased from en
 ```
 
 ## Results
@@ -64,37 +66,48 @@ signoff/lna_load.toml` and `signoff run signoff/lna_buffer.toml` in the folders 
 value is the one with the least margin to the limit over every corner and mismatch sample of the row
 (lna/corners.py). 'Extracted' means lna_core, lna_load and lna_buffer from their layouts
 (capacitance only) with the mixer pair, the next stage's input, as a schematic, and 'model' is the
-two-port model of lna/model.py. A row that the configuration does not run at tt says 'not run'
-there.
+two-port model of lna/model.py. The top level's leads between the blocks and the coils are estimates
+in every run (Estimated rather than simulated). The rows named 'Low gain' run with lowgain = 1,
+every other row in the specification's mode. A row that the configuration does not run at tt says
+'not run' there.
 
 | Row | Limit | tt | Worst (where) | Source |
 |---|---|---|---|---|
-| Noise figure at 2.44 GHz | at most 4 dB | 2.63 dB | 3.09 dB (ff_hot) | extracted |
-| Gain, rfin to mixer gate, 2.44 GHz | at least 14 dB | 19.27 dB | 18.79 dB (ff_hot) | extracted |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -26.70 dB | -22.98 dB (ss_cold) | extracted |
-| Rollett K, 0.1 to 10 GHz | at least 1 | 15.05 | 14.17 (ff_cold) | extracted |
+| Noise figure at 2.44 GHz | at most 4 dB | 2.66 dB | 3.12 dB (ss_hot) | extracted |
+| Gain, rfin to mixer gate, 2.44 GHz | at least 14 dB | 19.27 dB | 18.82 dB (ff_hot) | extracted |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -23.57 dB | -22.86 dB (ss_cold) | extracted |
+| Rollett K, 0.1 to 10 GHz | at least 1 | 14.46 | 13.44 (ff_cold) | extracted |
 | mu, 0.1 to 10 GHz | at least 1 | 1.025 | 1.018 (ss_cold) | extracted |
 | Wake, gain within 1 dB after enable | at most 250 ns | 52.0 ns | 55.2 ns (ss_cold) | extracted |
 | Wake with a 100 ns pulse, 20 mismatch samples | at most 250 ns | not run | 104.4 ns (ss_cold wake_pulse=100n sample 5) | extracted |
-| Transient gain of a 2.44 GHz tone | at least 14 dB | 19.18 dB | 18.68 dB (ss_hot) | extracted |
-| Transient gain of a 2.44 GHz tone, tt alone | at least 14 dB | 19.18 dB | 19.18 dB (tt) | extracted |
+| Transient gain of a 2.44 GHz tone | at least 14 dB | 19.16 dB | 18.70 dB (ss_hot) | extracted |
+| Transient gain of a 2.44 GHz tone, tt alone | at least 14 dB | 19.16 dB | 19.16 dB (tt) | extracted |
 | Supply power | at most 8 mW | 4.34 mW | 4.34 mW (tt) | extracted |
-| Power-down current, bench bias off | at most 5 uA | not run | 0.72 uA (ff_hot) | extracted |
-| Gain, 20 mismatch samples | at least 14 dB | 19.03 to 19.53 dB | 19.03 dB (tt sample 7) | extracted |
-| Noise figure, 20 mismatch samples | at most 4 dB | 2.52 to 2.75 dB | 2.75 dB (tt sample 7) | extracted |
-| Model NF against transistors | at most 0.4 dB | 0.02 dB | 0.05 dB (ss_hot) | model |
-| Stretch: NF at tt | at most 3 dB | 2.63 dB | 2.63 dB (tt) | extracted |
-| Stretch: NF benefit of Cp (model) | at least 0.3 dB | -0.02 dB | -0.02 dB (tt) | model |
+| Power-down current, bench bias off | at most 5 uA | not run | 0.75 uA (ff_hot) | extracted |
+| Gain, 20 mismatch samples | at least 14 dB | 19.02 to 19.65 dB | 19.02 dB (tt sample 14) | extracted |
+| Noise figure, 20 mismatch samples | at most 4 dB | 2.51 to 2.77 dB | 2.77 dB (tt sample 12) | extracted |
+| Model NF against transistors | at most 0.4 dB | 0.03 dB | 0.05 dB (ss_hot) | model |
+| Stretch: NF at tt | at most 3 dB | 2.66 dB | 2.66 dB (tt) | extracted |
+| Stretch: NF benefit of Cp (model) | at least 0.3 dB | -0.01 dB | -0.01 dB (tt) | model |
 | Drain tank centre frequency | at least 2.3912 and at most 2.4888 GHz | 2.441 GHz | 2.441 GHz (tt) | extracted |
-| IIP3, tones at 2.440 and 2.450 GHz | at least -10 dBm | 0.7 dBm | -6.3 dBm (ss_cold) | extracted |
-| Input 1 dB compression, 2.44 GHz | at least -20 dBm | -15.5 dBm | -17.9 dBm (ss_cold) | extracted |
-| lna_load alone: resonance with an ideal 6 nH | at least 3.285 and at most 3.351 GHz | 3.318 GHz | 3.318 GHz (tt) | extracted |
+| IIP3, tones at 2.440 and 2.450 GHz | at least -10 dBm | -0.6 dBm | -6.9 dBm (ss_cold) | extracted |
+| Input 1 dB compression, 2.44 GHz | at least -20 dBm | -15.8 dBm | -18.4 dBm (ss_cold) | extracted |
+| Low gain: gain step, 2.44 GHz | at least 10 and at most 14 dB | 12.21 dB | 12.96 dB (ff_cold) | extracted |
+| Low gain: settling after a lowgain edge | at most 50 ns | 2.5 ns | 2.6 ns (ff_cold) | extracted |
+| Low gain: noise figure | at most 8 dB | 4.98 dB | 5.80 dB (ff_hot lowgain=1) | extracted |
+| Low gain: S11 | at most -8 dB | -18.64 dB | -17.81 dB (ff_hot lowgain=1) | extracted |
+| Low gain: Rollett K | at least 1 | 217.6 | 194.4 (ss_cold lowgain=1) | extracted |
+| Low gain: mu | at least 1 | 1.025 | 1.018 (ss_cold lowgain=1) | extracted |
+| Low gain: input 1 dB compression | at least -12 dBm | -2.9 dBm | -5.4 dBm (ss_cold lowgain=1) | extracted |
+| Low gain: IIP3 | at least -5 dBm | 3.8 dBm | -0.4 dBm (ss_cold lowgain=1) | extracted |
+| Low gain: wake | at most 250 ns | not run | 51.9 ns (ss_cold lowgain=1) | extracted |
+| lna_load alone: resonance with an ideal 6 nH | at least 3.399 and at most 3.468 GHz | 3.433 GHz | 3.433 GHz (tt) | extracted |
 | lna_buffer alone: loss from d2 into the mixer gate, 2.44 GHz | at most 3 dB | 2.73 dB | 2.84 dB (ff_hot) | extracted |
 
 ![NF and gain](nf_gain.png)
 
-*NF and gain from the noise bench at tt, ff_hot (tt and the worst corners of the rows nf and gain),
-extracted, run build/signoff/lna. The grey band is 2.40 to 2.48 GHz.*
+*NF and gain from the noise bench at tt, ss_hot, ff_hot (tt and the worst corners of the rows nf and
+gain), extracted, run build/signoff/lna. The grey band is 2.40 to 2.48 GHz.*
 
 ![S11](s11.png)
 
@@ -125,15 +138,15 @@ when a one-tone run at -35 dBm leaves less than 20 dB between its own floor in t
 IM3 at -45 dBm. The compression bench steps one 2.44 GHz tone from -40 to -10 dBm, each step held
 270 ns (three time constants of g1 at ss_cold), and interpolates the input power where the gain has
 fallen by 1 dB. Both run on the drawn amplifier in build/signoff/lna (extracted). The worst IIP3 is
--6.3 dBm at ss_cold and the worst P1dB -17.9 dBm at ss_cold.
+-6.9 dBm at ss_cold and the worst P1dB -18.4 dBm at ss_cold.
 
 | Corner | IIP3 | IM3 slope | Floor under IM3 | P1dB | Small-signal gain |
 |---|---|---|---|---|---|
-| tt | 0.7 dBm | 3.09 | 50.1 dB | -15.5 dBm | 19.24 dB |
-| ff_cold | -0.4 dBm | 3.01 | 53.5 dB | -14.9 dBm | 19.46 dB |
-| ff_hot | 7.9 dBm | 3.29 | 25.1 dB | -14.1 dBm | 18.78 dB |
-| ss_cold | -6.3 dBm | 3.02 | 45.2 dB | -17.9 dBm | 19.90 dB |
-| ss_hot | -2.5 dBm | 3.07 | 52.7 dB | -16.2 dBm | 18.80 dB |
+| tt | -0.6 dBm | 3.08 | 51.3 dB | -15.8 dBm | 19.24 dB |
+| ff_cold | -1.5 dBm | 3.01 | 55.6 dB | -15.4 dBm | 19.55 dB |
+| ff_hot | 4.7 dBm | 3.17 | 31.8 dB | -14.4 dBm | 18.80 dB |
+| ss_cold | -6.9 dBm | 3.02 | 47.1 dB | -18.4 dBm | 20.04 dB |
+| ss_hot | -3.3 dBm | 3.07 | 55.7 dB | -16.6 dBm | 18.82 dB |
 
 ![linearity](linearity.png)
 
@@ -147,24 +160,60 @@ dB. The compression bench steps at 10 ps, which reads P1dB about 0.01 dB high an
 gain about 0.03 dB low against 5 ps (compression bench at ss_cold on the extracted core, before the
 load and buffer were drawn; doc/design_failures.md).
 
+## Gain modes
+
+The pin lowgain selects a gain step for strong inputs. In low gain a switch in lna_load closes a
+branch of Rlow (rppd, 77 ohm at tt), a 3 pF MIM and the switch itself (16 ohm at tt) from d2 to vss,
+which takes the drain tank's Rp of about 310 ohm to a quarter. The input stage, its bias and vc are
+not touched, so the input match, the wake and the power-down current stay as they are. While the
+switch is off, its drain sits at half the supply through a divider of two 65 kohm rhigh resistors
+from en, so that d2's swing at compression turns on neither its channel nor its junction, and the
+divider draws nothing in power-down. lowgain may change while enabled, in power-down and with en.
+
+The table gives both modes at every corner from `signoff run signoff/lna.toml` in build/signoff/lna
+(extracted). The noise, sparam, compression and iip3 benches run at lowgain 0 and at lowgain 1, and
+in low gain the compression bench's steps above the first move up by 9 dB, to -1 dBm. The gain_step
+bench switches lowgain up and down once through a kit buffer with a 1 mV 2.44 GHz tone at the input,
+and times the gain into a 1 dB band around its new value after each edge. Its windows of eight tone
+periods set a resolution of about 1.6 ns, close to the times it reads. The step nearest a limit of
+its row (10 to 14 dB) is 12.96 dB at ff_cold.
+
+| Corner | Gain, high / low | Step | NF, high / low | S11, high / low | P1dB, high / low | IIP3, high / low | Settling, to low / to high |
+|---|---|---|---|---|---|---|---|
+| tt | 19.27 / 6.95 dB | 12.21 dB | 2.66 / 4.98 dB | -23.6 / -18.6 dB | -15.8 / -2.9 dBm | -0.6 / 3.8 dBm | 2.5 / 2.1 ns |
+| ff_cold | 19.57 / 6.58 dB | 12.96 dB | 2.13 / 4.25 dB | -23.8 / -18.1 dB | -15.4 / -2.3 dBm | -1.5 / 2.5 dBm | 2.6 / 2.2 ns |
+| ff_hot | 18.82 / 6.18 dB | 12.60 dB | 3.11 / 5.80 dB | -25.3 / -17.8 dB | -14.4 / -2.0 dBm | 4.7 / 4.6 dBm | 2.6 / 2.2 ns |
+| ss_cold | 20.09 / 8.20 dB | 11.72 dB | 2.07 / 3.79 dB | -22.9 / -19.2 dB | -18.4 / -5.4 dBm | -6.9 / -0.4 dBm | 2.5 / 2.5 ns |
+| ss_hot | 18.87 / 7.54 dB | 11.16 dB | 3.12 / 5.45 dB | -24.1 / -19.6 dB | -16.6 / -4.2 dBm | -3.3 / 2.6 dBm | 2.5 / 2.5 ns |
+
+![gain modes](gain_modes.png)
+
+*NF and gain against frequency in both modes at tt, ff_cold, noise bench at lowgain 0 and 1,
+extracted, run build/signoff/lna. The grey band is 2.40 to 2.48 GHz.*
+
+In low gain the noise of the tank, the buffer and the mixer pair counts more against the smaller
+gain ahead of it, so the NF rises. P1dB moves up by nearly the whole step, because the follower's
+swing sets it in high gain. IIP3 rises by less and not at every corner, because M1's own third-order
+products do not fall with the step.
+
 ## Noise contributions at tt
 
 The noise bench's post (lna/nf.py) splits F - 1 at 2.44 GHz by device group, referred to a 290 K
-source, in build/signoff/lna at tt (extracted). The groups add up to the NF of 2.63 dB, and the
+source, in build/signoff/lna at tt (extracted). The groups add up to the NF of 2.66 dB, and the
 largest are Lg and Ls (coil loss) and M2, buffer and mixer pair.
 
 | Group (noise bench) | F - 1 | Share |
 |---|---|---|
-| Lg and Ls (coil loss) | 0.265 | 32 % |
-| Rb | 0.022 | 3 % |
-| M1 | 0.189 | 23 % |
-| Ld and the load (Cd, Rq) | 0.141 | 17 % |
-| M2, buffer and mixer pair | 0.191 | 23 % |
-| bias, wake leg and switches | 0.025 | 3 % |
-| total | 0.833 | NF 2.63 dB |
+| Lg and Ls (coil loss) | 0.271 | 32 % |
+| Rb | 0.023 | 3 % |
+| M1 | 0.192 | 23 % |
+| Ld and the load (Cd, Rq) | 0.140 | 17 % |
+| M2, buffer and mixer pair | 0.193 | 23 % |
+| bias, wake leg and switches | 0.026 | 3 % |
+| total | 0.845 | NF 2.66 dB |
 
-The model bench splits the model's F - 1 into its own groups at tt, where the model's NF is 2.66 dB
-against 2.63 dB in transistors. Its transistor reference gives the same groups as the noise bench
+The model bench splits the model's F - 1 into its own groups at tt, where the model's NF is 2.62 dB
+against 2.66 dB in transistors. Its transistor reference gives the same groups as the noise bench
 above.
 
 | Group (model) | F - 1 | Share |
@@ -174,9 +223,9 @@ above.
 | the rest at g1 (Rb, bias and wake leg) | 0.050 | 6 % |
 | M1 | 0.193 | 23 % |
 | M2 and its gate bias | 0.122 | 15 % |
-| Ld and the load (Cd, Rq) | 0.142 | 17 % |
-| buffer and mixer pair | 0.069 | 8 % |
-| total | 0.844 | NF 2.66 dB |
+| Ld and the load (Cd, Rq) | 0.138 | 17 % |
+| buffer and mixer pair | 0.059 | 7 % |
+| total | 0.830 | NF 2.62 dB |
 
 ## Width and Cp at 2 mA
 
@@ -191,21 +240,23 @@ the coils set to match (lna/optima.py, build/optima/extracted/optima.md):
 
 | design | M1 fingers | Cp (pF) | Lg (nH) | Ls (nH) | model NF (dB) | transistor NF (dB) | gain (dB) | S11 at 2.44 GHz (dB) |
 |---|---|---|---|---|---|---|---|---|
-| built | 80 | 0.075 | 5.510 | 1.950 | 2.66 | 2.63 | 19.27 | -56.8 |
-| best with Cp | 90 | 0.025 | 5.350 | 1.914 | 2.64 | 2.66 | 19.11 | -54.0 |
-| best without Cp | 90 | 0.000 | 5.448 | 1.857 | 2.62 | 2.63 | 19.29 | -56.6 |
-| best with Cp at the drawn width | 80 | 0.075 | 5.500 | 1.955 | 2.66 | 2.63 | 19.26 | -66.1 |
+| built | 80 | 0.075 | 5.510 | 1.950 | 2.62 | 2.66 | 19.27 | -28.1 |
+| best with Cp | 90 | 0.050 | 5.331 | 2.149 | 2.67 | 2.76 | 18.54 | -28.9 |
+| best without Cp | 100 | 0.000 | 5.192 | 2.118 | 2.67 | 2.80 | 18.37 | -29.1 |
+| best with Cp at the drawn width | 80 | 0.175 | 5.165 | 2.311 | 2.78 | 2.85 | 18.27 | -29.2 |
 
-In transistors the lowest NF of the optima is 2.63 dB (best without Cp), against 2.63 dB for the
-built design with 80 fingers and 0.075 pF. Fingers added in these runs copy a drawn finger, so their
+In transistors the lowest NF of the optima is 2.76 dB (best with Cp), against 2.66 dB for the built
+design with 80 fingers and 0.075 pF. Fingers added in these runs copy a drawn finger, so their
 wiring is not extracted.
 
-Cp buys nothing on this kit at 2 mA. The model's best NF without Cp is 2.62 dB and with Cp 2.64 dB,
-a benefit of -0.02 dB against the stretch row's 0.3 dB, and NF rises with Cp at every width. The
-rest of g1 (Rb, the idle wake leg, the power-down pull and wiring) is 198 fF at tt, and with M1's
-Miller capacitance it already does what Cp does in the method's derivation. Cp stays, because the
-specification builds the input stage with it, at the least value that keeps the coils within the
-budget at the drawn width, and the row cp_benefit stays unmet with the figure above.
+Cp buys nothing on this kit at 2 mA. The model's best NF without Cp is 2.67 dB and with Cp 2.67 dB,
+a benefit of -0.01 dB against the stretch row's 0.3 dB, and NF rises with Cp at every width. The
+rest of g1 (Rb, the idle wake leg, the power-down pull and wiring) is 199 fF at tt, and with M1's
+Miller capacitance it already does what Cp does in the method's derivation. Cp stays at 0.075 pF,
+because the specification builds the input stage with it, and the row cp_benefit stays unmet with
+the figure above. In this run the sweep's exact match at 80 fingers fits the coil budget from 0.175
+pF; the built coils, 7.46 nH in all, leave the model's S11 at -33.1 dB at tt, and the results table
+above gives the transistors' S11 at every corner.
 
 ### The sweep without the coil budget
 
@@ -215,14 +266,14 @@ the budget or not, the best points are:
 
 | Optimum | M1 fingers | Cp (pF) | Lg + Ls (nH) | Within 7.5 nH | Model NF (dB) |
 |---|---|---|---|---|---|
-| with Cp, within the budget | 90 | 0.025 | 7.26 | yes | 2.64 |
-| without Cp, within the budget | 90 | 0.000 | 7.31 | yes | 2.62 |
-| with Cp, any coils | 60 | 0.025 | 8.38 | no | 2.56 |
-| without Cp, any coils | 60 | 0.000 | 8.48 | no | 2.55 |
+| with Cp, within the budget | 90 | 0.050 | 7.48 | yes | 2.67 |
+| without Cp, within the budget | 100 | 0.000 | 7.31 | yes | 2.67 |
+| with Cp, any coils | 60 | 0.025 | 8.63 | no | 2.57 |
+| without Cp, any coils | 60 | 0.000 | 8.74 | no | 2.56 |
 
-The best point without Cp needs Lg + Ls of 8.48 nH and does not fit within the 7.5 nH budget, which
-raises the best model NF without Cp by 0.07 dB. The best point with Cp needs Lg + Ls of 8.38 nH and
-does not fit within the 7.5 nH budget, which raises the best model NF with Cp by 0.08 dB. The points
+The best point without Cp needs Lg + Ls of 8.74 nH and does not fit within the 7.5 nH budget, which
+raises the best model NF without Cp by 0.11 dB. The best point with Cp needs Lg + Ls of 8.63 nH and
+does not fit within the 7.5 nH budget, which raises the best model NF with Cp by 0.10 dB. The points
 outside the budget are the model's alone, since lna/optima.py runs only the optima within it in
 transistors.
 
@@ -247,21 +298,21 @@ as follows, against the nominal sequence from the sign-off run:
 
 | Corner | Wake pulse | Gain within 1 dB | DC level within 10 mV | Final gain | Run |
 |---|---|---|---|---|---|
-| tt | 50 ns | 52.0 ns | 38.9 ns | 19.18 dB | build/signoff/lna |
-| tt | none | 176.6 ns | 58.5 ns | 19.18 dB | build/datasheet/no_wake |
-| ss_cold | 50 ns | 55.2 ns | 65.0 ns | 19.79 dB | build/signoff/lna |
-| ss_cold | none | 288.0 ns | 74.9 ns | 19.78 dB | build/datasheet/no_wake |
+| tt | 50 ns | 52.0 ns | 38.8 ns | 19.16 dB | build/signoff/lna |
+| tt | none | 176.5 ns | 58.5 ns | 19.16 dB | build/datasheet/no_wake |
+| ss_cold | 50 ns | 55.2 ns | 65.0 ns | 19.92 dB | build/signoff/lna |
+| ss_cold | none | 291.2 ns | 74.9 ns | 19.92 dB | build/datasheet/no_wake |
 
-At tt, en alone settles after 176.6 ns, 124.6 ns later than with the pulse and 73.4 ns inside the
-specification's 250 ns. At ss_cold, en alone settles after 288.0 ns, 232.8 ns later than with the
-pulse and misses the specification's 250 ns by 38.0 ns. Enable without the pulse lies outside the
+At tt, en alone settles after 176.5 ns, 124.6 ns later than with the pulse and 73.5 ns inside the
+specification's 250 ns. At ss_cold, en alone settles after 291.2 ns, 236.1 ns later than with the
+pulse and misses the specification's 250 ns by 41.2 ns. Enable without the pulse lies outside the
 specification's nominal sequence, so it is given here and not as a row. A host that skips the pulse
-must allow 288 ns (ss_cold) before it relies on the gain.
+must allow 291 ns (ss_cold) before it relies on the gain.
 
 ### Enable again after a short power-down
 
 With en low for 200 ns after a settled enable and then high again with a 50 ns wake pulse (run
-retoggle), the gain is within 1 dB of its final 19.14 dB 52.5 ns after the second enable, and the DC
+retoggle), the gain is within 1 dB of its final 19.12 dB 52.5 ns after the second enable, and the DC
 level within 10 mV after 36.1 ns.
 
 ### Power-down with the reference current on
@@ -269,7 +320,7 @@ level within 10 mV after 36.1 ns.
 With en low and the 50 uA reference current left flowing into iref (run pdown_bias, the pdown bench
 with bias_on=1), the supply current is 50.02 uA at tt. The power-down pull on VB sinks the reference
 current to vss, so it counts in the supply current, and the rest of the amplifier draws 0.02 uA.
-With the bench bias off, the row pd_current gives 0.72 uA at ff_hot in build/signoff/lna.
+With the bench bias off, the row pd_current gives 0.75 uA at ff_hot in build/signoff/lna.
 
 ## Drawn coils
 
@@ -326,15 +377,15 @@ build/signoff/lna_drawn_coils.
 
 | Corner | NF, lumped | NF, drawn | Gain, lumped | Gain, drawn | S11, lumped | S11, drawn |
 |---|---|---|---|---|---|---|
-| tt | 2.63 dB | 2.47 dB | 19.27 dB | 20.21 dB | -26.70 dB | -24.58 dB |
-| ff_cold | 2.12 dB | 1.69 dB | 19.46 dB | 21.98 dB | -29.53 dB | -20.12 dB |
-| ff_hot | 3.09 dB | 2.79 dB | 18.79 dB | 20.20 dB | -25.54 dB | -21.42 dB |
-| ss_cold | 2.04 dB | 1.90 dB | 19.95 dB | 21.02 dB | -22.98 dB | -24.59 dB |
-| ss_hot | 3.07 dB | 3.36 dB | 18.85 dB | 18.02 dB | -25.27 dB | -25.43 dB |
+| tt | 2.66 dB | 2.50 dB | 19.27 dB | 20.14 dB | -23.57 dB | -21.17 dB |
+| ff_cold | 2.13 dB | 1.70 dB | 19.57 dB | 22.06 dB | -23.79 dB | -18.42 dB |
+| ff_hot | 3.11 dB | 2.82 dB | 18.82 dB | 20.16 dB | -25.30 dB | -19.69 dB |
+| ss_cold | 2.07 dB | 1.93 dB | 20.09 dB | 21.08 dB | -22.86 dB | -22.62 dB |
+| ss_hot | 3.12 dB | 3.42 dB | 18.87 dB | 17.97 dB | -24.07 dB | -23.20 dB |
 
-Over the corners the drawn coils change the NF by -0.43 to +0.29 dB and the gain by -0.83 to +2.52
+Over the corners the drawn coils change the NF by -0.43 to +0.30 dB and the gain by -0.91 to +2.49
 dB. Every row of signoff/lna_drawn_coils.toml holds the specification's limit at every corner it
-runs. The drain tank's centre frequency at tt is 2.441 GHz on the lumped coils and 2.439 GHz on the
+runs. The drain tank's centre frequency at tt is 2.441 GHz on the lumped coils and 2.435 GHz on the
 drawn ones.
 
 ## Estimated rather than simulated
@@ -358,6 +409,10 @@ drawn ones.
 - The mixer pair is a load on rfout (the next stage's input pair on its own supply), not a mixer.
 - The extracted blocks carry capacitance only: no wiring resistance and no inductance of the drawn
   lines.
+- The top level is not drawn. Its leads between the blocks and the coils are estimates from the
+  floorplan sketch (doc/floorplan.md): each a TopMetal2 pi in design/lna_leads.spice with the sheet
+  resistance at the corner's temperature, the inductance of a straight bar and the area and fringe
+  capacitance (design/wire.spice).
 - The two-port model (lna/model.py) is fitted to transistor runs at each corner and is compared with
   the whole amplifier in transistors by the row model_nf; the width and Cp sweep is the model's, and
   only its optima are run again in transistors.
@@ -370,8 +425,9 @@ drawn ones.
 
 ![lna_load](lna_load_layout.png)
 
-*The drawn load, lna_load: Cd with its top plate on d2 and Rq beside it, from
-build/layout/lna_load.gds.*
+*The drawn load, lna_load: Cd with its top plate on d2 and Rq beside it at the top left, Rlow beside
+Rq, the low-gain switch and its driver in a row at the top right, the branch's MIM below and the
+bias divider at its right edge, from build/layout/lna_load.gds.*
 
 ![lna_buffer](lna_buffer_layout.png)
 

@@ -9,10 +9,10 @@ Each entry is a failure met while the first-cut transistors were brought up, wit
 **Cp buys nothing at 2 mA on this kit (stretch row cp_benefit, out of reach).** Three recorded attempts:
 
 1. Scratch decks of the whole LNA at tt (schematic, not kept in the repository) gave 2.38 dB of NF for 96 fingers without Cp inside the 7.5 nH coil budget, against 2.48 dB for 80 fingers with 0.12 pF of Cp.
-2. The model bench's sweep (lna/model.py, extracted core at tt, 20 to 150 fingers, Cp 0 to 0.8 pF in 25 fF steps, Lg and Ls matched at each point, same load on g1 in both arms) put the best NF without Cp 0.02 to 0.05 dB below the best with Cp, in every run since the model was built. NF rises with Cp at every width.
+2. The model bench's sweep (lna/model.py, extracted core at tt, 20 to 150 fingers, Cp 0 to 0.8 pF in 25 fF steps, Lg and Ls matched at each point, same load on g1 in both arms) put the best NF without Cp 0.006 to 0.05 dB below the best with Cp, in every run since the model was built. NF rises with Cp at every width.
 3. Whole-LNA transistor runs at tt at the sweep's optima (`make optima`, extracted core with M1, MB and Cp edited in its netlist) read the same 2.63 dB for the best design without Cp (90 fingers) and for the best with Cp (80 fingers, 75 fF).
 
-The load that g1 already carries, about 0.2 pF of Miller capacitance through Cgd, the idle wake leg, the power-down pull and wiring, does the job that Cp does in the method's derivation, so the explicit Cp only adds to it. Cp stays, because the specification builds the input stage with it, at the least value that holds the coil budget at the drawn width. The current figures are in the datasheet.
+The load that g1 already carries, about 0.2 pF of Miller capacitance through Cgd, the idle wake leg, the power-down pull and wiring, does the job that Cp does in the method's derivation, so the explicit Cp only adds to it. Cp stays, because the specification builds the input stage with it, at the least value that held the coil budget at the drawn width when it was set (see the last entry of the low-gain section below). The current figures are in the datasheet.
 
 **Cp was cut again, from 0.12 to 0.075 pF.** At the drawn 80 fingers the model's sweep found 0.075 pF with Lg 5.51 nH and Ls 1.95 nH better than the 0.12 pF with 5.85 and 1.65 nH, and the transistors agreed: 2.63 against 2.70 dB at tt on the extracted core (`make optima` before the change). Cp was redrawn 7 um square and the coils re-set.
 
@@ -171,3 +171,5 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 **The model bench had no noise group for the lowgain buffer.** The kit buffer that drives lowgain in every deck fell in none of the model bench's groups, and the bench stopped. It counts with the tank, whose branch it drives.
 
 **Fault coil_ohms_per_nh stopped being caught.** With the branch and the leads in place, the faulty design's width and Cp sweep found no matched point without Cp at ff_hot and ff_cold, so the model bench stopped before it printed model_nf there, and the fault check saw an error where it needs a fail (sign-off run before the fix; model_nf read 0.87 to 1.16 dB at the other three corners). When its sweep has no matched point, the bench now prints model_nf and leaves out the sweep's figures with a message, so the row cp_benefit at tt would still fail for want of its figure.
+
+**The sweep's exact match at the drawn width left the coil budget.** After the load was re-centred with its off branch, the model bench at tt (`make optima` after the sign-off run, extracted) put the input at 47.9 ohm with the built Lg and Ls, and the sweep's exact match at 80 fingers and 75 fF asked for Ls 2.13 nH and 7.70 nH in all, over the 7.5 nH budget; at this width Re Zin moves only about 11 ohm per nH of Ls, so 2 ohm cost 0.18 nH. The built coils (7.46 nH) stay: the model reads S11 -33.1 dB and the transistors -28.1 dB at 2.44 GHz, and the row s11 holds at every corner. Cp stays at 75 fF, since a larger Cp that fits the budget under the exact match (0.175 pF) raises the model's NF to 2.78 dB against 2.62 dB.

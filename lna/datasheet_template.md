@@ -17,7 +17,7 @@ gate straight to its operating point.
 | rfout | output | AC-coupled output to the mixer gate |
 | en | input | enable, high = on, CMOS levels from the host's sequencer |
 | wake | input | pulse that rises with en, 50 ns nominal, 30 to 100 ns accepted |
-| lowgain | input | 1 = low-gain mode, 0 = the specification's mode; CMOS levels from the host's gain control, may change at any time |
+| lowgain | input | 1 = low-gain mode, 0 = the specification's mode; CMOS levels from the host's gain control, static, may change while enabled, in power-down and with en |
 | iref | input | 50 uA reference current into the bias diode, shunted to vss in power-down |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
@@ -124,8 +124,8 @@ The table gives both modes at every corner from `signoff run signoff/lna.toml` i
 in low gain the compression bench's steps above the first move up by 9 dB, to -1 dBm. The gain_step
 bench switches lowgain up and down once through a kit buffer with a 1 mV 2.44 GHz tone at the
 input, and times the gain into a 1 dB band around its new value after each edge. Its windows of
-eight tone periods set a resolution of about 1.6 ns, close to the times it reads. The least step is
-${step_worst} at ${step_where}.
+eight tone periods set a resolution of about 1.6 ns, close to the times it reads. The step nearest
+a limit of its row (10 to 14 dB) is ${step_worst} at ${step_where}.
 
 ${gain_modes_table}
 
@@ -174,9 +174,11 @@ Cp buys nothing on this kit at 2 mA. The model's best NF without Cp is ${best_nf
 with Cp ${best_nf_with_cp} dB, a benefit of ${cp_benefit} dB against the stretch row's 0.3 dB, and
 NF rises with Cp at every width. The rest of g1 (Rb, the idle wake leg, the power-down pull and
 wiring) is ${g1_rest_ff} fF at tt, and with M1's Miller capacitance it already does what Cp does in
-the method's derivation. Cp stays, because the specification builds the input stage with it, at the
-least value that keeps the coils within the budget at the drawn width, and the row cp_benefit stays
-unmet with the figure above.
+the method's derivation. Cp stays at ${built_cp} pF, because the specification builds the input stage
+with it, and the row cp_benefit stays unmet with the figure above. In this run the sweep's exact match
+at ${built_fingers} fingers fits the coil budget ${least_cp_in_budget}; the built coils, ${built_coils}
+nH in all, leave the model's S11 at ${model_s11_built} dB at tt, and the results table above gives
+the transistors' S11 at every corner.
 
 ### The sweep without the coil budget
 
