@@ -302,7 +302,14 @@ bench of ``signoff run signoff/lna.toml`` now simulates it, and "the sign-off ru
      - Breaks row p1db in the low-gain plan
      - An AC-coupled branch of Rlow, a MIM and an NMOS switch at vss, its node held near half the
        supply while off.
-     - Not built yet: signoff/pending, low-gain-mode.
+     - ``signoff sim signoff/lna.toml compression iip3 --corner ss_cold,ff_hot --schematic`` on
+       the design as built and on a scratch copy with Rlow and the MIM taken out (same Cd and
+       Rq, so that copy's tank sits off centre and its gain is 0.2 to 0.3 dB lower): P1dB -12.42
+       against -12.06 dBm and IIP3 4.55 against 4.69 dBm at ff_hot, P1dB -16.34 against -15.84 dBm
+       and IIP3 -3.06 against -2.83 dBm at ss_cold. The branch costs 0.4 to 0.5 dB of P1dB, of
+       which its higher gain accounts for 0.2 to 0.3 dB, and no clamp appears. In the sign-off run
+       (extracted) rows p1db and iip3 hold at every corner in high gain: P1dB -18.4 dBm (ss_cold)
+       to -14.4 dBm, IIP3 -6.9 dBm (ss_cold) to 4.7 dBm (ff_hot).
    * - DR26
      - Row iip3_low at 0 dBm lies above the IIP3 at d2 at ss_cold (-1.9 dBm in the reviewer's run).
      - A planned row out of reach at one corner
