@@ -322,18 +322,15 @@ make check    # the tests, then the main job (what CI runs)
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
-What CI costs: .ci/run on a clean clone of commit 8467e36 with an empty HOME took 5.7 minutes on
-this machine's 8 cores, with 27.2 core-minutes of CPU for the whole job (user and system time from
+What CI costs: .ci/run on a clean clone of commit 9e4f340 with an empty HOME took 15.0 minutes on
+this machine's 8 cores, with 85.8 core-minutes of CPU for the whole job (user and system time from
 `/usr/bin/time`: installs, tests, Magic, KLayout and ngspice). The sign-off's simulation runs in
-that job, summed from their run folders' file times, took 23.8 core-minutes: compression 8.1, iip3
-6.9, wake 6.1 (25 runs, 20 of them mismatch samples), the fault runs 0.8, core_bias 0.7 and the
-model bench 0.7, while the coil bench and the benches of the amplifier on drawn coils took 0.3
-together. With several runs at a time the slowest corner of a linearity bench took 1.7 minutes
-(compression at ss_cold), each run on one thread. On 2 cores the same job would take about 14 to
-16 minutes, its 27.2 core-minutes of CPU over two cores, well within CI's 120 minutes; the job held
-to 2 cores (`taskset -c 0,1`) on commit 0f10235, with the same circuits, benches and sign-off, took
-15.4 minutes and passed. Before the core's and buffer's fingers were merged (Layout), CI on a clean
-clone of commit 87e996a took 30.2 minutes on 8 cores and 208 core-minutes of simulation.
+that job, summed from their run folders' file times, took 81.3 core-minutes: compression 31.7 and
+iip3 26.5 (10 runs each, both gain modes at five corners), wake 14.7 (26 runs, 20 of them mismatch
+samples), gain_step 3.0, the model bench 2.0, the fault runs 1.4 and core_bias 1.2, while the other
+benches took 0.9 together. The slowest run was compression in low gain at ss_cold, 3.4 minutes on
+one thread. Held to 2 cores (`taskset -c 0,1`), the same job on the same commit took 46.4 minutes
+with 88.3 core-minutes of CPU and passed.
 
 While designing, one bench at one corner runs with
 `signoff sim signoff/lna.toml BENCH --corner tt`. The PCSNIM sweep of M1 alone is a plain deck,

@@ -164,9 +164,9 @@ Try 2 raised MB's Vds, which moved the current the wrong way. The 4% left after 
 
 **The p-tap row reached vss only through the substrate.** LVS refused the switch, whose source tap row joined the rest of vss through the substrate alone. The tap row now runs into the Metal1 column along the bias divider's rings, and one Metal1 block between Rq's and Rlow's rings took away the two notches that DRC found where the vss spine met them.
 
-**The off branch and the leads pulled the tank to 2.29 GHz.** With the branch drawn and the leads in the top level, the tank bench read 2.2925 GHz and Rp 279 ohm at tt (`signoff sim` of the tank bench, drawn blocks extracted), and lna_load alone resonated at 3.056 GHz against 3.318 GHz before the branch: the off switch and the MIM's bottom plate put about 68 fF on d2 through Rlow. Cd went from 15.82 to 13.7 um square and Rq from 4.9 to 5.8 um, which gave 2.4424 GHz, Rp 311 ohm, and NF and gain at tt within 0.03 dB of the sign-off run before the branch. lna_load_drawn's Cd went from 15.6 to 13.5 um square (2.437 GHz on the drawn coils at tt).
+**The off branch and the leads pulled the tank to 2.29 GHz.** With the branch drawn and the leads in the top level, the tank bench read 2.2925 GHz and Rp 279 ohm at tt (`signoff sim` of the tank bench, drawn blocks extracted), and lna_load alone resonated at 3.056 GHz against 3.318 GHz before the branch: the off switch and the MIM's bottom plate put about 68 fF on d2 through Rlow. Cd went from 15.82 to 13.7 um square and Rq from 4.9 to 5.8 um, which gave 2.4424 GHz, Rp 311 ohm, and NF and gain at tt within 0.03 dB of the sign-off run before the branch (with Rlow 5 um wide; with the 6 um Rlow of the next entry the sign-off run reads 2.4406 GHz). lna_load_drawn's Cd went from 15.6 to 13.5 um square (2.435 GHz on the drawn coils at tt in the sign-off run).
 
-**The step at ss_hot came to 10.2 dB.** With Rlow 5 um wide the sign-off run read a step of 10.22 dB at ss_hot and 11.96 dB at ff_cold (extracted), 0.2 dB inside the row's floor, where the schematic had read 11.15 dB at ss_hot. Rlow is now 6 um wide (77 ohm at tt), for 11.17 dB at ss_hot and 12.96 dB at ff_cold (`signoff sim` of the gain_step bench, extracted).
+**The step at ss_hot came to 10.2 dB.** With Rlow 5 um wide the sign-off run read a step of 10.22 dB at ss_hot and 11.96 dB at ff_cold (extracted), 0.2 dB inside the row's floor, where the schematic had read 11.15 dB at ss_hot. Rlow is now 6 um wide (77 ohm at tt), for 11.16 dB at ss_hot and 12.96 dB at ff_cold in the sign-off run (extracted).
 
 **The model bench had no noise group for the lowgain buffer.** The kit buffer that drives lowgain in every deck fell in none of the model bench's groups, and the bench stopped. It counts with the tank, whose branch it drives.
 
