@@ -153,29 +153,23 @@ def netlist_facts(path):
 
 
 def design_coils(path=ROOT / "design" / "lna.spice"):
-    coils = {}
-    for line in Path(path).read_text().lower().splitlines():
-        words = line.split()
-        if words and words[0] in ("xlg", "xls", "xld"):
-            coils[words[0][1:]] = number(parameters(words)["l"])
-    if set(coils) != {"lg", "ls", "ld"}:
-        raise ModelBenchError(f"{path}: Lg, Ls and Ld not all found")
+    """{lg, ls, ld: L in H} of the lumped coils in a top level's subcircuit lna_wiring, each there once."""
+    top, coils = subcircuit_text(path, "lna_wiring"), {}
+    for name in ("lg", "ls", "ld"):
+        values = re.findall(rf"(?m)^x{name} \S+ \S+ coil l=(\S+)\s*$", top)
+        if len(values) != 1:
+            raise ModelBenchError(f"{path}: the top level has no lumped coil x{name}")
+        coils[name] = number(values[0])
     return coils
 
 
 def lumped_coils(deck):
-    """{coil_lg, coil_ls, coil_ld: L in H} of the lumped coils in a run's top level (its subcircuit lna_wiring),
-    and their series loss in ohm per H."""
+    """{coil_lg, coil_ls, coil_ld: L in H} of the lumped coils in a run's top level, and their series loss in
+    ohm per H."""
     loss = re.findall(r"(?m)^r\w* \S+ \S+ \{(\S+)\*l\}\s*$", subcircuit_text(deck, "coil"))
     if len(loss) != 1:
         raise ModelBenchError(f"{deck}: no lumped coil subcircuit with one resistor of k*l")
-    top, inductance = subcircuit_text(deck, "lna_wiring"), {}
-    for name in ("lg", "ls", "ld"):
-        values = re.findall(rf"(?m)^x{name} \S+ \S+ coil l=(\S+)\s*$", top)
-        if len(values) != 1:
-            raise ModelBenchError(f"{deck}: the top level has no lumped coil x{name}")
-        inductance[f"coil_{name}"] = number(values[0])
-    return inductance, float(loss[0])
+    return {f"coil_{name}": value for name, value in design_coils(deck).items()}, float(loss[0])
 
 
 # --- block runs ---

@@ -6,33 +6,33 @@ from lna import coil
 
 REFERENCE_CELSIUS = 27.0
 RPPD_TYPICAL = 260.0
-RPPD_STEP = 26.0
 
 
 @dataclass(frozen=True)
 class Metal:
-    sheet: float
-    sheet_max: float
-    tc1: float
+    law: coil.MetalLaw
     thickness: float
     area_cap: float
     fringe_cap: float
 
 
-# Sheet resistance in ohm/sq, its maximum and TC1RSTM2 (SG13G2 Process Specification, section 2.13),
-# thickness in um (section 2.16). Capacitance to the substrate in F/um^2 and F/um an edge, from the
-# kit's Magic extraction rules, since section 2.17 gives none for TopMetal2.
-TOPMETAL2 = Metal(sheet=coil.METALS["TopMetal2"].sheet, sheet_max=14.5e-3, tc1=3.8e-3,
+# Sheet resistance in ohm/sq at rppd's typical 260 ohm/sq, rising to its maximum of 14.5 mOhm/sq
+# where rppd reads 286 ohm/sq, and TC1RSTM2 (SG13G2 Process Specification, section 2.13), the law
+# of the coils' series resistors; thickness in um (section 2.16). Capacitance to the substrate in
+# F/um^2 and F/um an edge, from the kit's Magic extraction rules, since section 2.17 gives none for
+# TopMetal2.
+TOPMETAL2 = Metal(law=coil.MetalLaw(sheet=coil.METALS["TopMetal2"].sheet, slope=3.5e-3, centre=RPPD_TYPICAL,
+                                    step=26.0, tc1=3.8e-3),
                   thickness=coil.METALS["TopMetal2"].thickness, area_cap=3.233e-18, fringe_cap=31.175e-18)
 
 
 def sheet(metal=TOPMETAL2, rppd=RPPD_TYPICAL):
     """Sheet resistance at the kit's resistor corner, where rppd reads rppd ohm/sq."""
-    return metal.sheet + (metal.sheet_max - metal.sheet) * (rppd - RPPD_TYPICAL) / RPPD_STEP
+    return metal.law.at(rppd)
 
 
 def resistance(length, width, celsius=REFERENCE_CELSIUS, rppd=RPPD_TYPICAL, metal=TOPMETAL2):
-    return sheet(metal, rppd) * length / width * (1 + metal.tc1 * (celsius - REFERENCE_CELSIUS))
+    return sheet(metal, rppd) * length / width * (1 + metal.law.tc1 * (celsius - REFERENCE_CELSIUS))
 
 
 def inductance(length, width, metal=TOPMETAL2):
