@@ -30,6 +30,9 @@ xrbt en nsw vss rhigh w=0.5u l=20u b=0
 xrbb nsw vss vss rhigh w=0.5u l=20u b=0
 
 * switch driver
+* Two inverters, so that lowgain = 1 closes the switch; the least widths whose one-finger drain
+* straps take their vias (doc/design_failures.md), the second twice the first, to drive the
+* switch's 40 um gate.
 xinv1p lg_b lowgain vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xinv1n lg_b lowgain vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xinv2p gsw lg_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1

@@ -132,15 +132,17 @@ datasheet with its plots in doc/datasheet.md.
 
 ## Gain modes
 
-The pin lowgain selects a gain step for strong inputs: the high-gain amplifier compresses at
-about -18 dBm at ss_cold, while a radio of this class can see about -10 dBm at its antenna. In
-low gain a switch in lna_load closes a branch of Rlow (rppd, 77 ohm at tt), a 3 pF MIM and the
-switch itself (an sg13_lv NMOS of 40/0.13 um, 16 ohm at tt and 22 ohm at ss_hot, sized there)
-from d2 to vss, which takes the drain tank's Rp of about 310 ohm to about a quarter. The input
-stage, its bias and vc are not touched, so the input match, the wake and the power-down current
-stay as they are. While the switch is off, the node between the MIM and the switch sits at half
-the supply through a divider of two 65 kohm rhigh resistors from en, so that d2's swing turns on
-neither the switch's channel nor its junction, and the divider draws nothing in power-down.
+The pin lowgain selects a gain step for strong inputs: the high-gain amplifier compresses at -18.4
+dBm at ss_cold (row p1db in the sign-off run, extracted), while a radio of this class can see about
+-10 dBm at its antenna. In low gain a switch in lna_load closes a branch of Rlow (rppd, 77 ohm at tt
+from the kit's sheet resistance), a 3 pF MIM and the switch itself (an sg13_lv NMOS of 40/0.13 um,
+16 ohm at tt and 22 ohm at ss_hot in a scratch operating-point deck, schematic; sized at ss_hot)
+from d2 to vss, which takes the drain tank's Rp of 313 ohm at tt (tank bench in the sign-off run,
+extracted) to about a quarter. The input stage, its bias and vc are not touched, so the input match,
+the wake and the power-down current stay as they are. While the switch is off, the node between the
+MIM and the switch sits at half the supply through a divider of two 65 kohm rhigh resistors from en,
+so that d2's swing turns on neither the switch's channel nor its junction, and the divider draws
+nothing in power-down.
 
 Every row of the specification runs at lowgain = 0, each deck's default, driven through a kit
 buffer like en and wake. The project's own low-gain rows in the results table above (gain step,

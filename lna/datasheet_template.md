@@ -112,12 +112,14 @@ core, before the load and buffer were drawn; doc/design_failures.md).
 ## Gain modes
 
 The pin lowgain selects a gain step for strong inputs. In low gain a switch in lna_load closes a
-branch of Rlow (rppd, 77 ohm at tt), a 3 pF MIM and the switch itself (16 ohm at tt) from d2 to vss,
-which takes the drain tank's Rp of about 310 ohm to a quarter. The input stage, its bias and vc are
-not touched, so the input match, the wake and the power-down current stay as they are. While the
-switch is off, its drain sits at half the supply through a divider of two 65 kohm rhigh resistors
-from en, so that d2's swing at compression turns on neither its channel nor its junction, and the
-divider draws nothing in power-down. lowgain may change while enabled, in power-down and with en.
+branch of Rlow (rppd, 77 ohm at tt from the kit's sheet resistance), a 3 pF MIM and the switch
+itself (16 ohm at tt in a scratch operating-point deck, schematic) from d2 to vss, which takes the
+drain tank's Rp of about 310 ohm (tank bench, ${kind}) to a quarter. The input stage, its bias and
+vc are not touched, so the input match, the wake and the power-down current stay as they are. While
+the switch is off, its drain sits at half the supply through a divider of two 65 kohm rhigh
+resistors from en, so that d2's swing at compression turns on neither its channel nor its junction,
+and the divider draws nothing in power-down. lowgain may change while enabled, in power-down and
+with en.
 
 The table gives both modes at every corner from `signoff run signoff/lna.toml` in ${run_name}
 (${kind}). The noise, sparam, compression and iip3 benches run at lowgain 0 and at lowgain 1, and
