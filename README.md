@@ -324,15 +324,17 @@ make check    # the tests, then the main job (what CI runs)
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
-What CI costs: .ci/run on a clean clone of commit 9e4f340 with an empty HOME took 15.0 minutes on
-this machine's 8 cores, with 85.8 core-minutes of CPU for the whole job (user and system time from
+What CI costs: .ci/run on a clean clone of commit f70966e with an empty HOME took 16.1 minutes on
+this machine's 8 cores, with 91.6 core-minutes of CPU for the whole job (user and system time from
 `/usr/bin/time`: installs, tests, Magic, KLayout and ngspice). The sign-off's simulation runs in
-that job, summed from their run folders' file times, took 81.3 core-minutes: compression 31.7 and
-iip3 26.5 (10 runs each, both gain modes at five corners), wake 14.7 (26 runs, 20 of them mismatch
-samples), gain_step 3.0, the model bench 2.0, the fault runs 1.4 and core_bias 1.2, while the other
-benches took 0.9 together. The slowest run was compression in low gain at ss_cold, 3.4 minutes on
-one thread. Held to 2 cores (`taskset -c 0,1`), the same job on the same commit took 46.4 minutes
-with 88.3 core-minutes of CPU and passed.
+that job, summed from their run folders' file times, took 86.7 core-minutes: compression 34.0 and
+iip3 28.4 (10 runs each, both gain modes at five corners), wake 15.0 (26 runs, 20 of them mismatch
+samples), gain_step 3.0, the model bench 2.3, the fault runs 1.7 and core_bias 1.5, while the other
+benches took 0.9 together. The slowest run was compression in low gain at ss_cold, 3.7 minutes on
+one thread. On 2 cores the job would take about 46 to 50 minutes, its 91.6 core-minutes of CPU over
+two cores, well within CI's 120 minutes: held to 2 cores (`taskset -c 0,1`), the job on commit
+9e4f340, with the same circuits, benches and sign-off, took 46.4 minutes with 88.3 core-minutes of
+CPU and passed.
 
 While designing, one bench at one corner runs with
 `signoff sim signoff/lna.toml BENCH --corner tt`. The PCSNIM sweep of M1 alone is a plain deck,
