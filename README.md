@@ -69,7 +69,7 @@ left), as build/lef/lna_macro.lef gives them.
 | wake | pulse that rises with en, 50 ns nominal, 30 to 100 ns accepted | Metal3 | 645.92 | 0.5 |
 | iref | 50 uA reference current into the bias diode, shunted to vss in power-down | Metal5 | 555.47 | 0.6 |
 | lowgain | 1 = low-gain mode, 0 = the specification's mode; CMOS levels from the host's gain control, static, may change while enabled, in power-down and with en | Metal5 | 713.17 | 0.6 |
-| vdd | 1.08 to 1.32 V supply | TopMetal1 | 798.17 | 5 |
+| vdd | 1.08 to 1.32 V supply, decoupled to vss on the die beside the macro; the macro has no decoupling of its own | TopMetal1 | 798.17 | 5 |
 | vss | ground, and the input's return: Ls's strap ends here | TopMetal2 | 588.18 | 20 |
 
 ## Results

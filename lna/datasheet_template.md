@@ -27,6 +27,7 @@ gate straight to its operating point.
 | Condition | Value |
 |---|---|
 | Supply vdd | 1.08 to 1.32 V |
+| Supply at the pins | vdd decoupled to vss on the die beside the macro; every figure is from an ideal supply |
 | Temperature | -40 to 85 C |
 | Reference current into iref | 50 uA |
 | Source at rfin | 50 ohm |
