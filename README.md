@@ -478,19 +478,21 @@ make check    # the tests, then the main job (what CI runs)
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
-What CI costs: .ci/run on a clean clone of commit 6f3834d with an empty HOME took 19.7 minutes on
-this machine's 8 cores, with 120 core-minutes of CPU for the whole job (user and system time from
-`/usr/bin/time`: installs, tests, Magic, KLayout and ngspice). `make signoff` runs the macro's
-configuration beside the others, so its runs share the cores with the record's. In the run of
-05f248f, the same circuits and benches, the longest simulations, by their run folders' file times
-(which overlap with each other, so they add up to more than the CPU time): compression 41.5 minutes
-and iip3 37.9 (10 runs each on the record, both gain modes at five corners), compression on the
-macro 28.4 (5 runs in low gain), wake 19.8 on the record (26 runs, 20 of them mismatch samples) and
-3.5 on the macro, gain_step 3.2 and 4.1, the model bench 1.8 and core_bias 1.1, while the other
-benches took under 2 together. The slowest run was the macro's compression in low gain at ss_cold,
-6.2 minutes while it shared the cores. Held to 2 cores (`taskset -c 0,1`), .ci/run on a clean clone
-of 87a1e44 (the same circuits, benches and sign-off, with the datasheet regenerated) took 58.3
-minutes with 113 core-minutes of CPU and passed, within CI's 120 minutes.
+What CI costs: .ci/run on a clean clone of commit cb42cfb with an empty HOME took 19.7 minutes on
+this machine's 8 cores, with 118.5 core-minutes of CPU for the whole job (user and system time from
+the shell's `time`: installs, tests, Magic, KLayout and ngspice). On 2 cores it would take at least
+59 minutes, the run's CPU time over two cores: an estimate, since cb42cfb was not run held to 2
+cores. `make signoff` runs the macro's configuration beside the others, so its runs share the cores
+with the record's. In the run of 05f248f, the same circuits and benches, the longest simulations, by
+their run folders' file times (which overlap with each other, so they add up to more than the CPU
+time): compression 41.5 minutes and iip3 37.9 (10 runs each on the record, both gain modes at five
+corners), compression on the macro 28.4 (5 runs in low gain), wake 19.8 on the record (26 runs, 20
+of them mismatch samples) and 3.5 on the macro, gain_step 3.2 and 4.1, the model bench 1.8 and
+core_bias 1.1, while the other benches took under 2 together. The slowest run was the macro's
+compression in low gain at ss_cold, 6.2 minutes while it shared the cores. The last run held to 2
+cores (`taskset -c 0,1`), .ci/run on a clean clone of 87a1e44 (the same circuits, benches and
+sign-off, with the datasheet regenerated), took 58.3 minutes with 113 core-minutes of CPU and
+passed, within CI's 120 minutes.
 
 While designing, one bench at one corner runs with
 `signoff sim signoff/lna.toml BENCH --corner tt`. The PCSNIM sweep of M1 alone is a plain deck,
